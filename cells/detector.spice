@@ -1,0 +1,5 @@
+* ==============================================================================
+* detector.spice    stub, not designed yet
+* ==============================================================================
+.subckt detector vdd vss in out
+.ends detector
