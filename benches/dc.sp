@@ -1,0 +1,54 @@
+JUJAC dc levels, whole modulator at mid-scale trim
+* ==============================================================================
+* dc.sp    DC levels and full-scale step, whole modulator
+* ==============================================================================
+.include cells/jujac_core.spice
+.include cells/flash.spice
+.include cells/unit_array.spice
+
+* ------------------------------------------------------------------------------
+* Supply, reference and clock
+* ------------------------------------------------------------------------------
+vdd        vdd      0      {vdd}
+iref       vdd      iref   1u
+rref       iref     0      1g
+cref       iref     0      1p
+vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n 971.56n 1953.125n)
+rclk       clk_src  clk    1k
+
+* cal released at the falling edge of cycle 4
+vcal       cal_src  0      pwl(0 {vdd} 8.7890u {vdd} 8.7940u 0)
+rcal       cal_src  cal    1k
+
+* ------------------------------------------------------------------------------
+* Photodiodes
+* ------------------------------------------------------------------------------
+* Each level is reached by a 16-cycle ramp, settled 16 cycles and held 128
+ipd_p      inp      0      pwl(0 1u 15.625u 1u 46.875u 0u 328.125u 0u 359.375u 0.25u 640.625u 0.25u 671.875u 1u 953.125u 1u 984.375u 1.75u 1265.625u 1.75u 1296.875u 2u 1578.125u 2u 1578.13u 0u 1703.125u 0u)
+ipd_n      inn      0      pwl(0 1u 15.625u 1u 46.875u 2u 328.125u 2u 359.375u 1.75u 640.625u 1.75u 671.875u 1u 953.125u 1u 984.375u 0.25u 1265.625u 0.25u 1296.875u 0u 1578.125u 0u 1578.13u 2u 1703.125u 2u)
+cpd_p      inp      0      10p
+cpd_n      inn      0      10p
+rpd_p      inp      0      100meg
+rpd_n      inn      0      100meg
+
+* input monitor for the measurement, 1 V a uA, not connected to the circuit
+vmonitor   monitor  0      pwl(0 0 15.625u 0 46.875u -2 328.125u -2 359.375u -1.5 640.625u -1.5 671.875u 0 953.125u 0 984.375u 1.5 1265.625u 1.5 1296.875u 2 1578.125u 2 1578.13u -2 1703.125u -2)
+
+* ------------------------------------------------------------------------------
+* Modulator at mid-scale trim
+* ------------------------------------------------------------------------------
+xcore      vdd 0 iref inp inn clk cal 0 0 0 cmp
++ q0 q1 q2 q3 q4 q5 q6
++ 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
++ 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
++ 0 0 0 0 0 0 0 0
++ jujac_core
+ccmp       cmp      0      5f
+
+.control
+tran 244.140625n 1703.125u
+rusage totcputime
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
+wrdata dc_samples.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
+.endc
+.end

@@ -1,0 +1,50 @@
+JUJAC power, whole modulator at mid-scale trim
+* ==============================================================================
+* power.sp    Supply current after a supply ramp, zero input
+* ==============================================================================
+.include cells/jujac_core.spice
+.include cells/flash.spice
+.include cells/unit_array.spice
+
+* ------------------------------------------------------------------------------
+* Supply ramp, reference and clock
+* ------------------------------------------------------------------------------
+vdd        vdd      0      pwl(0 0 10u {vdd})
+iref       vdd      iref   1u
+rref       iref     0      1g
+cref       iref     0      1p
+vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n 971.56n 1953.125n)
+rclk       clk_src  clk    1k
+vcal       cal_src  0      pwl(0 0 1u {vdd} 16.6015u {vdd} 16.6065u 0)
+rcal       cal_src  cal    1k
+
+* ------------------------------------------------------------------------------
+* Photodiodes at zero input
+* ------------------------------------------------------------------------------
+ipd_p      inp      0      1u
+ipd_n      inn      0      1u
+cpd_p      inp      0      10p
+cpd_n      inn      0      10p
+rpd_p      inp      0      100meg
+rpd_n      inn      0      100meg
+
+* ------------------------------------------------------------------------------
+* Modulator at mid-scale trim
+* ------------------------------------------------------------------------------
+xcore      vdd 0 iref inp inn clk cal 0 0 0 cmp
++ q0 q1 q2 q3 q4 q5 q6
++ 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
++ 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
++ 0 0 0 0 0 0 0 0
++ jujac_core
+ccmp       cmp      0      5f
+
+.control
+tran 244.140625n 250u
+let supply_w = -i(vdd)*v(vdd)
+meas tran supply_avg avg supply_w from=125u to=250u
+let power_uw = supply_avg*1e6
+echo "power_uw = $&power_uw"
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,115 @@
+# ==============================================================================
+# measure.py    Mean codes and windows from sampled latch outputs
+# ==============================================================================
+
+import math
+
+UNIT_CURRENT_UA = 0.42
+CELLS           = 7
+SAMPLES_A_CYCLE = 8
+SETTLE_CYCLES   = 16
+WINDOW_CYCLES   = 128
+STEP_UA         = 1.0
+RECOVERY_CYCLES = 16
+RECOVERY_CODE   = 0.25
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def read_columns(path, count):
+    """Value columns of an ngspice wrdata file holding count vectors."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 * count:
+                raise MeasurementError(f"{path}:{number}: {len(words)} columns, expected {2 * count}")
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number") from None
+            if not all(map(math.isfinite, values)):
+                raise MeasurementError(f"{path}:{number}: value not finite")
+            rows.append((values[0], values[1::2]))
+    if not rows:
+        raise MeasurementError(f"{path}: no samples")
+    return rows
+
+
+def cycle_samples(rows, vdd):
+    """Code and input of each clock cycle, read half a period after its rising edge."""
+    codes, inputs = [], []
+    for index in range(SAMPLES_A_CYCLE // 2, len(rows), SAMPLES_A_CYCLE):
+        bits, monitor = rows[index][1][:CELLS], rows[index][1][CELLS]
+        for bit in bits:
+            if 0.1 * vdd < bit < 0.9 * vdd:
+                raise MeasurementError(f"latch output {bit:.3f} V at {rows[index][0]:.4g} s is not a logic level")
+        codes.append(sum(bit > vdd / 2 for bit in bits))
+        inputs.append(monitor)
+    return codes, inputs
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def ideal_code(input_ua):
+    return (CELLS / 2) + input_ua / (2 * UNIT_CURRENT_UA)
+
+
+def error_pct(mean, input_ua):
+    return abs(mean - ideal_code(input_ua)) / CELLS * 100
+
+
+def level_windows(inputs, tolerance=1e-6):
+    """(start, input) of the last WINDOW_CYCLES of every level held long enough to settle."""
+    windows, start = [], 0
+    for index in range(1, len(inputs) + 1):
+        if index == len(inputs) or abs(inputs[index] - inputs[start]) > tolerance:
+            if index - start >= SETTLE_CYCLES + WINDOW_CYCLES:
+                windows.append((index - WINDOW_CYCLES, inputs[start]))
+            start = index
+    return windows
+
+
+def mean_code(codes, start, length=WINDOW_CYCLES):
+    if start < 0 or start + length > len(codes):
+        raise MeasurementError(f"window {start} to {start + length} lies outside {len(codes)} cycles")
+    return sum(codes[start:start + length]) / length
+
+
+def recovery_cycles(codes, inputs):
+    """Cycles after the first abrupt step until a 16-cycle mean is within 0.25 code of ideal."""
+    steps = [index for index in range(1, len(inputs)) if abs(inputs[index] - inputs[index - 1]) > STEP_UA]
+    if not steps:
+        raise MeasurementError("no abrupt step in the record")
+    step = steps[0]
+    for offset in range(0, len(codes) - step - RECOVERY_CYCLES + 1):
+        if abs(mean_code(codes, step + offset, RECOVERY_CYCLES) - ideal_code(inputs[step])) <= RECOVERY_CODE:
+            return offset
+    raise MeasurementError("the loop did not recover before the record ended")
+
+
+def ramp_windows(inputs, count=8, tolerance=1e-6):
+    """Starts of count consecutive windows that follow the last flat stretch before a ramp."""
+    for index in range(SETTLE_CYCLES, len(inputs)):
+        held = inputs[index - SETTLE_CYCLES:index]
+        if max(held) - min(held) <= tolerance and abs(inputs[index] - held[-1]) > tolerance:
+            if index + count * WINDOW_CYCLES > len(inputs):
+                raise MeasurementError(f"the ramp holds {len(inputs) - index} cycles, {count * WINDOW_CYCLES} needed")
+            return [index + window * WINDOW_CYCLES for window in range(count)]
+    raise MeasurementError("no ramp after a settled level in the record")
+
+
+def window_error_pct(codes, inputs, start):
+    """Mean code of a window against the mean of the ideal codes over it."""
+    ideal = sum(ideal_code(level) for level in inputs[start:start + WINDOW_CYCLES]) / WINDOW_CYCLES
+    return abs(mean_code(codes, start) - ideal) / CELLS * 100

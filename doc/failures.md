@@ -1,0 +1,30 @@
+# JUJAC design failures
+
+Each failure met during design is kept here with its cause and its fix, newest last within each block.
+
+## 1. Bias
+
+| Failure | Cause | Fix |
+|---|---|---|
+| No room for a PMOS cascode at ss_cold | The regular pfet_01v8 needs a Vsg of 1.23 V at 1 uA at ss, 0 C, so a cascoded source leaves under 0.1 V on a 1.7 V supply | Every mirror on pb and pbc is pfet_01v8_lvt (0.78 V at ss_cold) |
+| Zero-current state of the bias | Every branch has a cascode on nbc, and nbc is fed from pb, so nothing conducts from power-up | Start-up kick on pb, driven by a skewed inverter on nbc that turns off once nbc is near 1 V |
+
+## 2. Quantizer
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Narrow regular pfet carried twice its share | A pfet_01v8 w=0.8 l=4 on a regular-Vt pb gave 401 nA, not 200 nA | References moved to low-Vt devices on the low-Vt pb. The middle reference equals the bias reference exactly, and the others scale by width, where a few percent only moves an outer threshold |
+| Crossing of 1333 ns at ff_hot | The low-Vt sink follower at l=0.35 leaked 34 nA with its gate above the input, which stalled the gate node | Follower length 1 um |
+| Latch lost data at ff, 1.7 V | The slave keeper fought the master during the short overlap of the clock phases and flipped the master | Both keepers weak (l=1) |
+| Flash transient stopped with timestep too small | Step of y from 0 to -0.9 uA under trapezoidal integration in a scratch deck | Ran with gear integration in the scratch deck. The root cause was not found |
+
+## 3. Calibration logic
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Output bits above 31 read wrong in d_cosim | ngspice's Verilator glue masks outputs with a 32-bit shift, so bits 47 to 32 of a 48-bit vector read as bits 15 to 0 | Two 24-bit output vectors. The Makefile checks their order in the generated header |
+| Library built under a hidden name | vlnggen names its output after a .v source only | The Makefile renames the built library |
+| No reset at time zero in the two-state model | Verilator sees no falling edge when rst_n is low from the start, so trim read 0 and cal low until the first clock edge | Built with --x-initial-edge, so reset values appear at time zero |
+| Second output bracket of d_cosim taken as inouts | d_cosim's port grouping | All outputs in one bracket |
+| Icarus misread $isunknown of a concatenation | Simulator behaviour | The testbench reduces with XOR instead |
+| cell used as a register name | cell is a SystemVerilog keyword | The register is cell_index |
