@@ -18,6 +18,8 @@ vss       vss     0       0
 
 iref      vdd     iref    1u
 rref      iref    vss     1g
+* the source's drain junction stops the pin at the supply during power-up
+xdref      iref     vdd    sky130_fd_pr__diode_pd2nw_05v5  area=1 perim=4
 cref      iref    vss     1p
 xbias     vdd vss iref nb nbc pb pbc feed  bias_gen
 xfeed     feed    feed    vss     vss   sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ feed load

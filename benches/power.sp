@@ -12,6 +12,8 @@ JUJAC power, whole modulator at mid-scale trim
 vdd        vdd      0      pwl(0 0 10u {vdd})
 iref       vdd      iref   1u
 rref       iref     0      1g
+* the source's drain junction stops the pin at the supply during power-up
+xdref      iref     vdd    sky130_fd_pr__diode_pd2nw_05v5  area=1 perim=4
 cref       iref     0      1p
 vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n 971.56n 1953.125n)
 rclk       clk_src  clk    1k

@@ -51,6 +51,6 @@ xunits       vdd vss q0 q1 q2 q3 q4 q5 q6
 * ------------------------------------------------------------------------------
 * Trim comparator
 * ------------------------------------------------------------------------------
-xcopier      vdd vss cal_bus en store sense clk cmp nb nbc pb pbc  trim_comparator
+xcopier      vdd vss cal_bus en store sense clk cmp pb  trim_comparator
 
 .ends jujac_core

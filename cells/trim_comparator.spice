@@ -25,7 +25,10 @@ xdegenerate_top  degenerate_mid en_bar vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=0
 xdegenerate_bot  copier_source en_bar degenerate_mid vdd sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=13    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the last, 0.8 uS at typical
 xcopier          cal_bus held copier_source vdd sky130_fd_pr__pfet_01v8_lvt  w=8     l=4     ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide for bus headroom at ss_cold
 xhold        held vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ over 1 pF at low cap, for kT/C of 0.015% of Iu
-xpark            held en vdd vdd                sky130_fd_pr__pfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the copier off in conversion
+* Park the stored gate at vss, not vdd, while en is low. The degeneration is then
+* off, and the first store after en rises starts with the copier fully on, so
+* it slews in well under a microsecond instead of waiting on Iu alone.
+xpark            held en_bar vss vss            sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for low leakage onto the stored gate
 
 * Dummy of half the switch's gate area takes back its channel charge as store
 * falls.

@@ -26,13 +26,13 @@ xcell7  vdd vss vss vss vss vss vss vss vdd sel7 outp outn cal_bus iu_feed ncas 
 * Array diode
 * ------------------------------------------------------------------------------
 * Make the replica of two fingers in the width bin of a cell's main pair. Each
-* finger is 4.765/4 of the pair, so with the cell's trim at code 16 a cell sinks
+* finger is 4.795/4 of the pair, so with the cell's trim at code 16 a cell sinks
 * 420 nA.
-xdiode_top0      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.765 l=20    ad=1.382 as=1.382 pd=10.11 ps=10.11 $ two fingers carry 1 uA
-xdiode_bot0      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.765 l=20    ad=1.382 as=1.382 pd=10.11 ps=10.11 $ two fingers carry 1 uA
+xdiode_top0      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.795 l=20    ad=1.391 as=1.391 pd=10.17 ps=10.17 $ two fingers carry 1 uA
+xdiode_bot0      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.795 l=20    ad=1.391 as=1.391 pd=10.17 ps=10.17 $ two fingers carry 1 uA
 xdiode_cascode0  iu_feed ncas diode_source vss  sky130_fd_pr__nfet_01v8      w=2.38  l=1     ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ cell cascode density
-xdiode_top1      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.765 l=20    ad=1.382 as=1.382 pd=10.11 ps=10.11 $ two fingers carry 1 uA
-xdiode_bot1      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.765 l=20    ad=1.382 as=1.382 pd=10.11 ps=10.11 $ two fingers carry 1 uA
+xdiode_top1      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.795 l=20    ad=1.391 as=1.391 pd=10.17 ps=10.17 $ two fingers carry 1 uA
+xdiode_bot1      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.795 l=20    ad=1.391 as=1.391 pd=10.17 ps=10.17 $ two fingers carry 1 uA
 xdiode_cascode1  iu_feed ncas diode_source vss  sky130_fd_pr__nfet_01v8      w=2.38  l=1     ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ cell cascode density
 
 * ------------------------------------------------------------------------------
@@ -43,48 +43,18 @@ xbias_sink_bot   bias_mid iu_feed vss vss       sky130_fd_pr__nfet_01v8      w=1
 xbias_diode      pgate pgate vdd vdd            sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS mirror input
 xncas_source_a   ncas pgate vdd vdd             sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the mirror input
 xncas_source_b   ncas pgate vdd vdd             sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the mirror input
-xncas_diode0     ncas ncas ncas_stack1 vss      sky130_fd_pr__nfet_01v8      w=0.42  l=20    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 60 in strong inversion sets the cell pair at 0.3 V
-xncas_diode1     ncas_stack1 ncas ncas_stack2 vss sky130_fd_pr__nfet_01v8      w=0.42  l=20    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 60 in strong inversion sets the cell pair at 0.3 V
-xncas_diode2     ncas_stack2 ncas vss vss       sky130_fd_pr__nfet_01v8      w=0.42  l=20    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 60 in strong inversion sets the cell pair at 0.3 V
+xncas_diode0     ncas ncas ncas_stack1 vss      sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 80 in strong inversion sets the cell pair at 0.3 V
+xncas_diode1     ncas_stack1 ncas ncas_stack2 vss sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 80 in strong inversion sets the cell pair at 0.3 V
+xncas_diode2     ncas_stack2 ncas ncas_stack3 vss sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 80 in strong inversion sets the cell pair at 0.3 V
+xncas_diode3     ncas_stack3 ncas vss vss       sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 80 in strong inversion sets the cell pair at 0.3 V
 * Stack four copies of the mirror input for a quarter of its current
 xtrim_source0    trim_stack1 pgate vdd vdd      sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 steps of 0.63 nA
 xtrim_source1    trim_stack2 pgate trim_stack1 vdd sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 steps of 0.63 nA
 xtrim_source2    trim_stack3 pgate trim_stack2 vdd sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 steps of 0.63 nA
 xtrim_source3    ntrim pgate trim_stack3 vdd    sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 steps of 0.63 nA
-* Make the trim diode of 32 copies of the cells' trim device so a step is 1/32
-* of its current whatever the region.
-xtrim_diode0     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode1     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode2     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode3     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode4     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode5     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode6     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode7     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode8     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode9     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode10    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode11    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode12    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode13    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode14    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode15    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode16    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode17    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode18    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode19    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode20    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode21    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode22    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode23    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode24    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode25    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode26    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode27    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode28    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode29    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode30    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
-xtrim_diode31    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the cells' trim device
+* The trim diode is the cells' 0.5/20 trim device widened 32 times, so a step
+* is 1/32 of its current.
+xtrim_diode      ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=16    l=20    ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 steps of the cells' trim device
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -101,6 +71,7 @@ cwire_bias_mid   bias_mid   vss 1f  $ wire
 cwire_pgate      pgate      vss 3f  $ wire
 cwire_ncas_stack1 ncas_stack1 vss 1f  $ wire
 cwire_ncas_stack2 ncas_stack2 vss 1f  $ wire
+cwire_ncas_stack3 ncas_stack3 vss 1f  $ wire
 cwire_trim_stack1 trim_stack1 vss 1f  $ wire
 cwire_trim_stack2 trim_stack2 vss 1f  $ wire
 cwire_trim_stack3 trim_stack3 vss 1f  $ wire

@@ -14,65 +14,28 @@ xcascode         drain ncas source vss          sky130_fd_pr__nfet_01v8      w=2
 * ------------------------------------------------------------------------------
 * Trim sinks
 * ------------------------------------------------------------------------------
-* Each sink is one 0.63 nA device biased from ntrim in weak inversion. Bit k
-* repeats it 2^k times so the steps match by count. A bit that is off dumps its
-* current to vdd rather than stopping it, so a trim change never kicks ntrim,
-* which takes tens of microseconds to recover.
-xtrim0_0         trim0 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim0_switch    source t0 trim0 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xtrim0_dump      vdd t0_bar trim0 vss           sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xt0_invert_n     t0_bar t0 vss vss              sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xt0_invert_p     t0_bar t0 vdd vdd              sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+* Bit k is one 0.5/20 weak-inversion device widened 2^k times, biased from
+* ntrim. A bit that is off dumps its current to vdd rather than stopping it,
+* so a trim change never kicks ntrim, which takes tens of microseconds to recover.
+xtrim0          trim0 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 1 steps of 0.63 nA
+xtrim0_switch   source t0 trim0 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
+xtrim0_dump     vdd t0 trim0 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while t0 is low, needs no inverter
 
-xtrim1_0         trim1 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim1_1         trim1 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim1_switch    source t1 trim1 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xtrim1_dump      vdd t1_bar trim1 vss           sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xt1_invert_n     t1_bar t1 vss vss              sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xt1_invert_p     t1_bar t1 vdd vdd              sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xtrim1          trim1 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=1     l=20    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 2 steps of 0.63 nA
+xtrim1_switch   source t1 trim1 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
+xtrim1_dump     vdd t1 trim1 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while t1 is low, needs no inverter
 
-xtrim2_0         trim2 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim2_1         trim2 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim2_2         trim2 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim2_3         trim2 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim2_switch    source t2 trim2 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xtrim2_dump      vdd t2_bar trim2 vss           sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xt2_invert_n     t2_bar t2 vss vss              sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xt2_invert_p     t2_bar t2 vdd vdd              sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xtrim2          trim2 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=2     l=20    ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 4 steps of 0.63 nA
+xtrim2_switch   source t2 trim2 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
+xtrim2_dump     vdd t2 trim2 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while t2 is low, needs no inverter
 
-xtrim3_0         trim3 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim3_1         trim3 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim3_2         trim3 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim3_3         trim3 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim3_4         trim3 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim3_5         trim3 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim3_6         trim3 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim3_7         trim3 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim3_switch    source t3 trim3 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xtrim3_dump      vdd t3_bar trim3 vss           sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xt3_invert_n     t3_bar t3 vss vss              sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xt3_invert_p     t3_bar t3 vdd vdd              sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xtrim3          trim3 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 8 steps of 0.63 nA
+xtrim3_switch   source t3 trim3 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
+xtrim3_dump     vdd t3 trim3 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while t3 is low, needs no inverter
 
-xtrim4_0         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_1         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_2         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_3         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_4         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_5         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_6         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_7         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_8         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_9         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_10        trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_11        trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_12        trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_13        trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_14        trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_15        trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 20 for matching of 0.63 nA
-xtrim4_switch    source t4 trim4 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xtrim4_dump      vdd t4_bar trim4 vss           sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xt4_invert_n     t4_bar t4 vss vss              sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xt4_invert_p     t4_bar t4 vdd vdd              sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xtrim4          trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=8     l=20    ad=2.32   as=2.32   pd=16.58 ps=16.58 $ 16 steps of 0.63 nA
+xtrim4_switch   source t4 trim4 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
+xtrim4_dump     vdd t4 trim4 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while t4 is low, needs no inverter
 
 * ------------------------------------------------------------------------------
 * Steering
@@ -117,11 +80,6 @@ cwire_t1         t1         vss 1f  $ wire
 cwire_t2         t2         vss 1f  $ wire
 cwire_t3         t3         vss 1f  $ wire
 cwire_t4         t4         vss 1f  $ wire
-cwire_t0_bar     t0_bar     vss 1f  $ wire
-cwire_t1_bar     t1_bar     vss 1f  $ wire
-cwire_t2_bar     t2_bar     vss 1f  $ wire
-cwire_t3_bar     t3_bar     vss 1f  $ wire
-cwire_t4_bar     t4_bar     vss 1f  $ wire
 cwire_q_bar      q_bar      vss 1f  $ wire
 cwire_qb_bar     qb_bar     vss 1f  $ wire
 cwire_gate_p     gate_p     vss 1f  $ wire

@@ -113,3 +113,11 @@ def window_error_pct(codes, inputs, start):
     """Mean code of a window against the mean of the ideal codes over it."""
     ideal = sum(ideal_code(level) for level in inputs[start:start + WINDOW_CYCLES]) / WINDOW_CYCLES
     return abs(mean_code(codes, start) - ideal) / CELLS * 100
+
+
+def release_cycle(levels, vdd):
+    """First cycle at which a control line sampled each cycle has fallen from high."""
+    for index in range(1, len(levels)):
+        if levels[index - 1] > vdd / 2 >= levels[index]:
+            return index
+    raise MeasurementError("the control line never falls")

@@ -165,3 +165,23 @@ def test_short_ramp_fails():
     codes, inputs = ideal_ramp(length=600)
     with pytest.raises(measure.MeasurementError):
         measure.ramp_windows(inputs)
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def test_first_window_starts_16_cycles_after_cal_falls():
+    from jujac import startup
+    cal = [VDD] * 30 + [0.0] * 200
+    codes = [4] * 46 + [3, 4] * 64 + [0] * 56
+    result = startup.figures(codes, cal, VDD)
+    assert result["first_window_code"] == pytest.approx(3.5)
+    assert result["error_pct"] == pytest.approx(0.0)
+    shifted = startup.figures([4] * 40 + codes[:-40], cal, VDD)
+    assert shifted["error_pct"] > 1
+
+
+def test_cal_that_never_falls_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.release_cycle([VDD] * 100, VDD)
