@@ -24,7 +24,7 @@ SEED        ?= 1
 CORNER_NAME := $(or $(filter tt ss_cold ff_hot,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot))
 PYTHON      ?= python3
 
-.PHONY: all corner-name cosim logic sim cal test signoff clean
+.PHONY: all corner-name cosim logic logic-figures sim cal test signoff clean
 
 all: cosim logic
 
@@ -74,10 +74,14 @@ $(COSIM_LIB): $(COSIM_RTL)
 # Logic checks
 # ------------------------------------------------------------------------------
 
-logic: $(LOGIC_DIR)/trim_sar_tb.log
+logic: logic-figures
+	@grep -q '^failures = 0$$'        $(LOGIC_DIR)/trim_sar_tb.log
+	@grep -q '^unknown_outputs = 0$$' $(LOGIC_DIR)/trim_sar_tb.log
+
+# Prints the figures and leaves the judgement to sign-off, so a failing check
+# is a figure and not a crash
+logic-figures: $(LOGIC_DIR)/trim_sar_tb.log
 	@grep -E '^(failures|unknown_outputs) = ' $<
-	@grep -q '^failures = 0$$'        $<
-	@grep -q '^unknown_outputs = 0$$' $<
 
 $(LOGIC_DIR)/trim_sar_tb.log: $(TRIM_RTL) $(LOGIC_TB)
 	mkdir -p $(LOGIC_DIR)

@@ -2,8 +2,6 @@ bias generator operating point
 vdd     vdd   0     {vdd}
 iref    vdd   iref  1u
 rref    iref  0     1g
-* the source's drain junction stops the pin at the supply during power-up
-xdref      iref     vdd    sky130_fd_pr__diode_pd2nw_05v5  area=1 perim=4
 cref    iref  0     1p
 xbias   vdd   0     iref nb nbc pb pbc feed bias_gen
 vfeed   feed_sense 0 0.7

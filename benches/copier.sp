@@ -5,26 +5,21 @@ copier bench: unit array and trim comparator through seven trim decisions
 
 .include cells/unit_array.spice
 
-.param vdd=1.8
-
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
 vsupply      vdd          vss  {vdd}
 vground      vss          0    0
-ipb          pb           vss  1u
-xpb          pb_mid pb vdd vdd       sky130_fd_pr__pfet_01v8  w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb_cascode  pb pbc pb_mid vdd       sky130_fd_pr__pfet_01v8  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ipbc         pbc          vss  1u
-xpbc         pbc pbc vdd vdd         sky130_fd_pr__pfet_01v8  w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfeed        feed_mid pb vdd vdd     sky130_fd_pr__pfet_01v8  w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfeed_cascode iu_feed pbc feed_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iref         vdd          iref 1u
+rref         iref         vss  1g
+cref         iref         vss  1p
+xbias        vdd vss iref nb nbc pb pbc iu_feed  bias_gen
 
 * ------------------------------------------------------------------------------
 * First integrator inputs
 * ------------------------------------------------------------------------------
-xload_p      outp outp vdd vdd       sky130_fd_pr__pfet_01v8  w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_n      outn outn vdd vdd       sky130_fd_pr__pfet_01v8  w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_p      outp outp vdd vdd       sky130_fd_pr__pfet_01v8  w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode near 1 V, like the integrator input
+xload_n      outn outn vdd vdd       sky130_fd_pr__pfet_01v8  w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode near 1 V, like the integrator input
 
 * ------------------------------------------------------------------------------
 * Static controls

@@ -12,8 +12,6 @@ JUJAC dc levels, whole modulator at mid-scale trim
 vdd        vdd      0      {vdd}
 iref       vdd      iref   1u
 rref       iref     0      1g
-* the source's drain junction stops the pin at the supply during power-up
-xdref      iref     vdd    sky130_fd_pr__diode_pd2nw_05v5  area=1 perim=4
 cref       iref     0      1p
 vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n 971.56n 1953.125n)
 rclk       clk_src  clk    1k
@@ -49,7 +47,15 @@ ccmp       cmp      0      5f
 
 .control
 tran 244.140625n 1703.125u
-rusage totcputime
+* CPU time of the analysis, read back from rusage
+rusage time > rusage.txt
+fopen usage rusage.txt
+fread line $usage length
+fclose $usage
+strstr offset "$line" "="
+let offset = $offset + 1
+strslice seconds "$line" $&offset 40
+echo cpu_seconds = $seconds
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
 wrdata dc_samples.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
 .endc

@@ -18,8 +18,6 @@ vss       vss     0       0
 
 iref      vdd     iref    1u
 rref      iref    vss     1g
-* the source's drain junction stops the pin at the supply during power-up
-xdref      iref     vdd    sky130_fd_pr__diode_pd2nw_05v5  area=1 perim=4
 cref      iref    vss     1p
 xbias     vdd vss iref nb nbc pb pbc feed  bias_gen
 xfeed     feed    feed    vss     vss   sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ feed load
@@ -78,6 +76,12 @@ let hold_a = step_a - 1680.625e-9
 let hold_b = step_b - 1680.625e-9
 let edge_b = step_b + 252.5e-9
 tran 0.5n $&stop
+
+* a failed measure keeps its old value, so start each at one that fails
+let vtrip    = 0
+let tcross_a = 1
+let tcross_b = 1
+let tq_b     = 1
 let supply = v(vdd)[0]
 let half   = supply/2
 meas tran vtrip    find v(in) when v(det)=$&half rise=1 td=500n

@@ -10,10 +10,9 @@ JUJAC power, whole modulator at mid-scale trim
 * Supply ramp, reference and clock
 * ------------------------------------------------------------------------------
 vdd        vdd      0      pwl(0 0 10u {vdd})
-iref       vdd      iref   1u
+* the reference source powers up with the rail, as an on-chip one would
+iref       vdd      iref   pwl(0 0 10u 1u)
 rref       iref     0      1g
-* the source's drain junction stops the pin at the supply during power-up
-xdref      iref     vdd    sky130_fd_pr__diode_pd2nw_05v5  area=1 perim=4
 cref       iref     0      1p
 vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n 971.56n 1953.125n)
 rclk       clk_src  clk    1k
@@ -47,6 +46,14 @@ let supply_w = -i(vdd)*v(vdd)
 meas tran supply_avg avg supply_w from=125u to=250u
 let power_uw = supply_avg*1e6
 echo "power_uw = $&power_uw"
-rusage totcputime
+* CPU time of the analysis, read back from rusage
+rusage time > rusage.txt
+fopen usage rusage.txt
+fread line $usage length
+fclose $usage
+strstr offset "$line" "="
+let offset = $offset + 1
+strslice seconds "$line" $&offset 40
+echo cpu_seconds = $seconds
 .endc
 .end

@@ -10,10 +10,9 @@ JUJAC start-up, supply ramp, calibration and hand-over
 * Supply ramp, reference and clock
 * ------------------------------------------------------------------------------
 vdd        vdd      0      pwl(0 0 10u {vdd})
-iref       vdd      iref   1u
+* the reference source powers up with the rail, as an on-chip one would
+iref       vdd      iref   pwl(0 0 10u 1u)
 rref       iref     0      1g
-* the source's drain junction stops the pin at the supply during power-up
-xdref      iref     vdd    sky130_fd_pr__diode_pd2nw_05v5  area=1 perim=4
 cref       iref     0      1p
 vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n 971.56n 1953.125n)
 rclk       clk_src  clk    1k
@@ -122,7 +121,15 @@ x_done    vdd 0 d_done    done    control_line
 
 .control
 tran 244.140625n 1010u
-rusage totcputime
+* CPU time of the analysis, read back from rusage
+rusage time > rusage.txt
+fopen usage rusage.txt
+fread line $usage length
+fclose $usage
+strstr offset "$line" "="
+let offset = $offset + 1
+strslice seconds "$line" $&offset 40
+echo cpu_seconds = $seconds
 meas tran done_time   when v(done)=0.9 rise=1
 meas tran cal_time    when v(cal)=0.9 fall=1
 let done_late = done_time + 100n

@@ -21,7 +21,8 @@ xsink     vss   gate  in    in    sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=
 xstarve_p top   pb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt      w=0.8  l=4    ad=0.232  as=0.232  pd=2.18 ps=2.18  $ about 400 nA ceiling on pull-up, narrow pfet
 xinv_p    mid   gate  top   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of xamp, trips with gate near in
 xinv_n    mid   gate  foot  vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum load on gate
-xstarve_n foot  nb    vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 100 nA, below xstarve_p so gate sets the decision
+xstarve_n foot  nb    tail  vss   sky130_fd_pr__nfet_01v8      w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 60 nA with xstarve_n2, below xstarve_p so gate sets the decision
+xstarve_n2 tail nb    vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series half of the 60 nA sink
 
 * ------------------------------------------------------------------------------
 * Output inverter
@@ -37,5 +38,6 @@ cw_gate   gate  vss   2f    $ wire
 cw_top    top   vss   1f    $ wire
 cw_mid    mid   vss   1f    $ wire
 cw_foot   foot  vss   1f    $ wire
+cw_tail   tail  vss   1f    $ wire
 cw_out    out   vss   2f    $ wire
 .ends detector

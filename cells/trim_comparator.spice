@@ -40,7 +40,7 @@ xstore_dummy     held store_bar held vss        sky130_fd_pr__nfet_01v8      w=0
 * ------------------------------------------------------------------------------
 xcouple      cal_bus amp_in sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 70 fF, ten times the input gate
 xstage1          stage1 amp_in vss vss          sky130_fd_pr__nfet_01v8      w=1     l=1     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion at 200 nA
-xstage1_load     stage1 pb stage1_enable vdd    sky130_fd_pr__pfet_01v8      w=0.8   l=4     ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 200 nA from pb
+xstage1_load     stage1 pb stage1_enable vdd    sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=4     ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 200 nA from pb
 xstage1_enable   stage1_enable en_bar vdd vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off in conversion
 xstage1_park     stage1 en_bar vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the output in conversion
 * Open the zeroing switch two gate delays after the store switch, so the
@@ -48,7 +48,7 @@ xstage1_park     stage1 en_bar vss vss          sky130_fd_pr__nfet_01v8      w=0
 xzero_switch     amp_in zero stage1 vss         sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum charge
 
 xstage2          stage2 stage1 vss vss          sky130_fd_pr__nfet_01v8      w=1     l=1     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the first, so zeroed with it
-xstage2_load     stage2 pb stage2_enable vdd    sky130_fd_pr__pfet_01v8      w=0.8   l=4     ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 200 nA from pb
+xstage2_load     stage2 pb stage2_enable vdd    sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=4     ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 200 nA from pb
 xstage2_enable   stage2_enable en_bar vdd vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off in conversion
 xstage2_park     stage2 en_bar vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the output in conversion
 xdecide_n        decision stage2 vss vss        sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

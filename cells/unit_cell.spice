@@ -14,28 +14,38 @@ xcascode         drain ncas source vss          sky130_fd_pr__nfet_01v8      w=2
 * ------------------------------------------------------------------------------
 * Trim sinks
 * ------------------------------------------------------------------------------
-* Bit k is one 0.5/20 weak-inversion device widened 2^k times, biased from
-* ntrim. A bit that is off dumps its current to vdd rather than stopping it,
-* so a trim change never kicks ntrim, which takes tens of microseconds to recover.
-xtrim0          trim0 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 1 steps of 0.63 nA
-xtrim0_switch   source t0 trim0 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xtrim0_dump     vdd t0 trim0 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while t0 is low, needs no inverter
-
-xtrim1          trim1 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=1     l=20    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 2 steps of 0.63 nA
-xtrim1_switch   source t1 trim1 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xtrim1_dump     vdd t1 trim1 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while t1 is low, needs no inverter
-
-xtrim2          trim2 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=2     l=20    ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 4 steps of 0.63 nA
-xtrim2_switch   source t2 trim2 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xtrim2_dump     vdd t2 trim2 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while t2 is low, needs no inverter
-
-xtrim3          trim3 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 8 steps of 0.63 nA
-xtrim3_switch   source t3 trim3 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xtrim3_dump     vdd t3 trim3 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while t3 is low, needs no inverter
-
-xtrim4          trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=8     l=20    ad=2.32   as=2.32   pd=16.58 ps=16.58 $ 16 steps of 0.63 nA
-xtrim4_switch   source t4 trim4 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 cuts leakage at ff_hot
-xtrim4_dump     vdd t4 trim4 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while t4 is low, needs no inverter
+* Every trim device is the same 4/20 unit in weak inversion, biased from ntrim.
+* Bit 4 is two in parallel, bit 3 one, and bits 2 to 0 are two, four and eight
+* in series, so the weights follow the count and no width bin enters. A bit
+* that is off dumps its current to vdd rather than stopping it, so a trim
+* change never kicks ntrim, which takes tens of microseconds to recover.
+xtrim4_a         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 16 steps, half
+xtrim4_b         trim4 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 16 steps, half
+xtrim3           trim3 ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 8 steps
+xtrim2_0         trim2 ntrim trim2_stack1 vss        sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 4 steps, 2 in series
+xtrim2_1         trim2_stack1 ntrim vss vss          sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 4 steps, 2 in series
+xtrim1_0         trim1 ntrim trim1_stack1 vss        sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 2 steps, 4 in series
+xtrim1_1         trim1_stack1 ntrim trim1_stack2 vss sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 2 steps, 4 in series
+xtrim1_2         trim1_stack2 ntrim trim1_stack3 vss sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 2 steps, 4 in series
+xtrim1_3         trim1_stack3 ntrim vss vss          sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 2 steps, 4 in series
+xtrim0_0         trim0 ntrim trim0_stack1 vss        sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 1 step, 8 in series
+xtrim0_1         trim0_stack1 ntrim trim0_stack2 vss sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 1 step, 8 in series
+xtrim0_2         trim0_stack2 ntrim trim0_stack3 vss sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 1 step, 8 in series
+xtrim0_3         trim0_stack3 ntrim trim0_stack4 vss sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 1 step, 8 in series
+xtrim0_4         trim0_stack4 ntrim trim0_stack5 vss sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 1 step, 8 in series
+xtrim0_5         trim0_stack5 ntrim trim0_stack6 vss sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 1 step, 8 in series
+xtrim0_6         trim0_stack6 ntrim trim0_stack7 vss sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 1 step, 8 in series
+xtrim0_7         trim0_stack7 ntrim vss vss          sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16   as=1.16   pd=8.58  ps=8.58 $ 1 step, 8 in series
+xtrim4_switch   source t4 trim4 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ L 1 cuts leakage at ff_hot
+xtrim4_dump     vdd t4 trim4 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ on while t4 is low
+xtrim3_switch   source t3 trim3 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ L 1 cuts leakage at ff_hot
+xtrim3_dump     vdd t3 trim3 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ on while t3 is low
+xtrim2_switch   source t2 trim2 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ L 1 cuts leakage at ff_hot
+xtrim2_dump     vdd t2 trim2 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ on while t2 is low
+xtrim1_switch   source t1 trim1 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ L 1 cuts leakage at ff_hot
+xtrim1_dump     vdd t1 trim1 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ on while t1 is low
+xtrim0_switch   source t0 trim0 vss            sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ L 1 cuts leakage at ff_hot
+xtrim0_dump     vdd t0 trim0 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ on while t0 is low
 
 * ------------------------------------------------------------------------------
 * Steering
@@ -98,4 +108,15 @@ cwire_trim2      trim2      vss 2f  $ wire
 cwire_trim3      trim3      vss 3f  $ wire
 cwire_trim4      trim4      vss 5f  $ wire
 
+cwire_trim2_stack1 trim2_stack1 vss 0.5f  $ wire
+cwire_trim1_stack1 trim1_stack1 vss 0.5f  $ wire
+cwire_trim1_stack2 trim1_stack2 vss 0.5f  $ wire
+cwire_trim1_stack3 trim1_stack3 vss 0.5f  $ wire
+cwire_trim0_stack1 trim0_stack1 vss 0.5f  $ wire
+cwire_trim0_stack2 trim0_stack2 vss 0.5f  $ wire
+cwire_trim0_stack3 trim0_stack3 vss 0.5f  $ wire
+cwire_trim0_stack4 trim0_stack4 vss 0.5f  $ wire
+cwire_trim0_stack5 trim0_stack5 vss 0.5f  $ wire
+cwire_trim0_stack6 trim0_stack6 vss 0.5f  $ wire
+cwire_trim0_stack7 trim0_stack7 vss 0.5f  $ wire
 .ends unit_cell

@@ -38,11 +38,15 @@ following table. A test marked *not built* is still open and stands in
        seven cells give at least 400 nA of differential DAC current in any
        fixed state. The noise deck also left out the stages after integ1.
      - High
-     - Balance the DAC at 3.5 against 3.5 with one cell steered both ways,
-       hold the operating point with a bench servo open above 0.01 Hz, and
-       include integ2, d2s and the detectors.
+     - Balance the DAC with the operating point held by a bench servo open
+       above 0.01 Hz (a 1e12 H inductor across each integrator), and include
+       integ2, d2s and the detectors. Steering one cell both ways, as first
+       proposed, makes its switch pair a differential pair that loads integ1
+       (5.3 kHz leak pole, 675 pA), so three cells face three and the fourth
+       dumps to vdd.
      - integ and noise benches print each integrator's differential operating
-       point and fail above 5 mV (*not built*).
+       point and print their figure as failed above 5 mV. Schematic, tt:
+       leak poles of 67 and 56 Hz, noise of 115 pA rms.
    * - 3
      - The trim range was sized against the cell's spread, but each cell is
        trimmed to the reference, so the correction has sqrt(2) times that

@@ -8,6 +8,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 |---|---|---|
 | No room for a PMOS cascode at ss_cold | The regular pfet_01v8 needs a Vsg of 1.23 V at 1 uA at ss, 0 C, so a cascoded source leaves under 0.1 V on a 1.7 V supply | Every mirror on pb and pbc is pfet_01v8_lvt (0.78 V at ss_cold) |
 | Zero-current state of the bias | Every branch has a cascode on nbc, and nbc is fed from pb, so nothing conducts from power-up | Start-up kick on pb, driven by a skewed inverter on nbc that turns off once nbc is near 1 V |
+| Reference pin at 990 V during the supply ramp | The benches fed a constant 1 uA into the pin while the chip was still unpowered, and only the 1 GOhm could take it | The bench reference ramps with the supply, as an on-chip source does. A kit junction diode to vdd was tried first and dropped, because it also moved the detector's crossing at ff_hot from 112 ns to 1103 ns |
 
 ## 2. Quantizer
 
@@ -28,3 +29,23 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Second output bracket of d_cosim taken as inouts | d_cosim's port grouping | All outputs in one bracket |
 | Icarus misread $isunknown of a concatenation | Simulator behaviour | The testbench reduces with XOR instead |
 | cell used as a register name | cell is a SystemVerilog keyword | The register is cell_index |
+
+## 4. Feedback units and trim comparator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| nfet_01v8 longer than 20 um has no model | The kit bins nfet_01v8 only up to L = 20 um | Two devices in series for L = 40 |
+| Mirror ratio 6% off between the array diode and the cells | Different width bins (W = 4 against 9.76) | The diode is made of fingers in the cells' width bin, tuned to 4.862 um |
+| Every decision failed after a bus swap | Switching the reference cell off kicked the shared gates, and the bus saw about 13 nA for microseconds | A cell steered nowhere dumps its current to vdd, so the reference cell never stops |
+| Operating point failed at ss_cold | Three 0.42/20 devices stacked in the cascode diode | Four 0.5/20 devices |
+| First decision wrong at ss_cold | The stored gate was parked at vdd, so the first store slewed on Iu alone | Park it at vss with the degeneration off |
+| Comparator dead on the low-Vt bias | Its preamplifier loads were regular pfets on pb | Low-Vt loads |
+| Copier corner runs at the wrong supply | The deck set its own vdd after the corner's | The deck line was removed |
+| Trim steps from 0.09% to 0.52% of Iu | Width-scaled trim devices (0.5 to 8 um) fall in different width bins in weak inversion | Every trim device is the same 4/20 unit, in parallel or in series, which gives steps of 0.14% to 0.195% with small carries |
+| Whole-modulator run of 15 minutes at tt | 76 transistors in each unit cell, 31 of them repeated trim devices | Trim units stacked in series and parallel (17) and a PMOS dump switch per bit without its inverter, 52 in all |
+
+## 5. Benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Leak pole of 5.3 kHz and noise of 675 pA in the balanced benches | Steering one cell both ways makes its switch pair a differential pair whose gm loads integ1 | Balance three cells against three, with the fourth dumping to vdd |
