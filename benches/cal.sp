@@ -7,11 +7,13 @@ JUJAC power-up calibration, unit currents before and after trim
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
+* Read and release only after 390 us: ntrim slews into about 150 pF of trim
+* gates after the supply ramp and is within 2 mV of its final level by then.
 .param period       = 1953.125n
 .param edge         = 5n
-.param before_start = {24*period}
-.param release      = {46.25*period}
-.param after_start  = {403*period}
+.param before_start = {200*period}
+.param release      = {222.25*period}
+.param after_start  = {579*period}
 .param window       = {3*period}
 
 * ------------------------------------------------------------------------------
@@ -187,7 +189,7 @@ x_done    vdd 0 d_done    done    control_line
 .control
 save i(voutp) v(rst_n) v(done) v(cmp)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34)
-tran 244.140625n 828.125u
+tran 244.140625n 1171.875u
 
 let half   = v(rst_n)[length(time)-1] / 2
 let period = 1953.125n
@@ -198,9 +200,9 @@ let before = vector(7)
 let after  = vector(7)
 let k = 0
 while k < 7
-  let from_before = (26 + 3*k) * period
+  let from_before = (202 + 3*k) * period
   let to_before   = from_before + period
-  let from_after  = (405 + 3*k) * period
+  let from_after  = (581 + 3*k) * period
   let to_after    = from_after + period
   meas tran current_before avg i(voutp) from=$&from_before to=$&to_before > cal_measures.txt
   meas tran current_after  avg i(voutp) from=$&from_after  to=$&to_after  >> cal_measures.txt

@@ -23,16 +23,16 @@ rcal       cal_src  cal    1k
 * ------------------------------------------------------------------------------
 * Photodiodes
 * ------------------------------------------------------------------------------
-* Each level is reached by a 16-cycle ramp, settled 16 cycles and held 128
-ipd_p      inp      0      pwl(0 1u 15.625u 1u 46.875u 0u 328.125u 0u 359.375u 0.25u 640.625u 0.25u 671.875u 1u 953.125u 1u 984.375u 1.75u 1265.625u 1.75u 1296.875u 2u 1578.125u 2u 1578.13u 0u 1703.125u 0u)
-ipd_n      inn      0      pwl(0 1u 15.625u 1u 46.875u 2u 328.125u 2u 359.375u 1.75u 640.625u 1.75u 671.875u 1u 953.125u 1u 984.375u 0.25u 1265.625u 0.25u 1296.875u 0u 1578.125u 0u 1578.13u 2u 1703.125u 2u)
+* Each level is reached by an 8-cycle ramp, settled 8 cycles and held 128
+ipd_p      inp      0      pwl(0u 1u 15.625u 1u 31.25u 0u 296.875u 0u 312.5u 0.25u 578.125u 0.25u 593.75u 1u 859.375u 1u 875u 1.75u 1140.625u 1.75u 1156.25u 2u 1421.875u 2u 1421.88u 0u 1484.375u 0u)
+ipd_n      inn      0      pwl(0u 1u 15.625u 1u 31.25u 2u 296.875u 2u 312.5u 1.75u 578.125u 1.75u 593.75u 1u 859.375u 1u 875u 0.25u 1140.625u 0.25u 1156.25u 0u 1421.875u 0u 1421.88u 2u 1484.375u 2u)
 cpd_p      inp      0      10p
 cpd_n      inn      0      10p
 rpd_p      inp      0      100meg
 rpd_n      inn      0      100meg
 
 * input monitor for the measurement, 1 V a uA, not connected to the circuit
-vmonitor   monitor  0      pwl(0 0 15.625u 0 46.875u -2 328.125u -2 359.375u -1.5 640.625u -1.5 671.875u 0 953.125u 0 984.375u 1.5 1265.625u 1.5 1296.875u 2 1578.125u 2 1578.13u -2 1703.125u -2)
+vmonitor   monitor  0      pwl(0u 0 15.625u 0 31.25u -2 296.875u -2 312.5u -1.5 578.125u -1.5 593.75u 0 859.375u 0 875u 1.5 1140.625u 1.5 1156.25u 2 1421.875u 2 1421.88u -2 1484.375u -2)
 
 * ------------------------------------------------------------------------------
 * Modulator at mid-scale trim
@@ -46,7 +46,7 @@ xcore      vdd 0 iref inp inn clk cal 0 0 0 cmp
 ccmp       cmp      0      5f
 
 .control
-tran 244.140625n 1703.125u
+tran 244.140625n 1484.375u
 * CPU time of the analysis, read back from rusage
 rusage time > rusage.txt
 fopen usage rusage.txt

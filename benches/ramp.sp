@@ -23,16 +23,16 @@ rcal       cal_src  cal    1k
 * ------------------------------------------------------------------------------
 * Photodiodes
 * ------------------------------------------------------------------------------
-* A 16-cycle ramp to -1.75 uA and 16 cycles of settling lead into the slow ramp
-ipd_p      inp      0      pwl(0 1u 15.625u 1u 46.875u 0.125u 78.125u 0.125u 2078.125u 1.875u)
-ipd_n      inn      0      pwl(0 1u 15.625u 1u 46.875u 1.875u 78.125u 1.875u 2078.125u 0.125u)
+* An 8-cycle ramp to -1.75 uA and 16 cycles of settling lead into the slow ramp
+ipd_p      inp      0      pwl(0 1u 15.625u 1u 31.25u 0.125u 62.5u 0.125u 1062.5u 1.875u)
+ipd_n      inn      0      pwl(0 1u 15.625u 1u 31.25u 1.875u 62.5u 1.875u 1062.5u 0.125u)
 cpd_p      inp      0      10p
 cpd_n      inn      0      10p
 rpd_p      inp      0      100meg
 rpd_n      inn      0      100meg
 
 * input monitor for the measurement, 1 V a uA, not connected to the circuit
-vmonitor   monitor  0      pwl(0 0 15.625u 0 46.875u -1.75 78.125u -1.75 2078.125u 1.75)
+vmonitor   monitor  0      pwl(0 0 15.625u 0 31.25u -1.75 62.5u -1.75 1062.5u 1.75)
 
 * ------------------------------------------------------------------------------
 * Modulator at mid-scale trim
@@ -46,7 +46,7 @@ xcore      vdd 0 iref inp inn clk cal 0 0 0 cmp
 ccmp       cmp      0      5f
 
 .control
-tran 244.140625n 2078.125u
+tran 244.140625n 1062.5u
 * CPU time of the analysis, read back from rusage
 rusage time > rusage.txt
 fopen usage rusage.txt

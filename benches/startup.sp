@@ -18,8 +18,9 @@ vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n 971.56n 1953.125n)
 rclk       clk_src  clk    1k
 cclk       clk      0      10f   $ wire
 
-* release reset between edges, after the supply has settled
-vreset     rst_src  0      pwl(0 0 15.1u 0 15.11u {vdd})
+* hold reset 400 us, until the trim bias has settled after the supply ramp, and
+* release it between edges
+vreset     rst_src  0      pwl(0 0 400.88u 0 400.89u {vdd})
 rreset     rst_src  rst_n  1k
 creset     rst_n    0      10f   $ wire
 
@@ -120,7 +121,7 @@ x_cal     vdd 0 d_cal     cal     control_line
 x_done    vdd 0 d_done    done    control_line
 
 .control
-tran 244.140625n 1010u
+tran 244.140625n 1382u
 * CPU time of the analysis, read back from rusage
 rusage time > rusage.txt
 fopen usage rusage.txt

@@ -26,13 +26,13 @@ xcell7  vdd vss vss vss vss vss vss vss vdd sel7 outp outn cal_bus iu_feed ncas 
 * Array diode
 * ------------------------------------------------------------------------------
 * Make the replica of two fingers in the width bin of a cell's main pair. Each
-* finger is 4.862/4 of the pair, so with the cell's trim at code 16 a cell sinks
+* finger is 4.795/4 of the pair, so with the cell's trim at code 16 a cell sinks
 * 420 nA.
-xdiode_top0      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.862 l=20    ad=1.41  as=1.41  pd=10.3  ps=10.3  $ two fingers carry 1 uA
-xdiode_bot0      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.862 l=20    ad=1.41  as=1.41  pd=10.3  ps=10.3  $ two fingers carry 1 uA
+xdiode_top0      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.795 l=20    ad=1.391 as=1.391 pd=10.17 ps=10.17 $ two fingers carry 1 uA
+xdiode_bot0      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.795 l=20    ad=1.391 as=1.391 pd=10.17 ps=10.17 $ two fingers carry 1 uA
 xdiode_cascode0  iu_feed ncas diode_source vss  sky130_fd_pr__nfet_01v8      w=2.38  l=1     ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ cell cascode density
-xdiode_top1      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.862 l=20    ad=1.41  as=1.41  pd=10.3  ps=10.3  $ two fingers carry 1 uA
-xdiode_bot1      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.862 l=20    ad=1.41  as=1.41  pd=10.3  ps=10.3  $ two fingers carry 1 uA
+xdiode_top1      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.795 l=20    ad=1.391 as=1.391 pd=10.17 ps=10.17 $ two fingers carry 1 uA
+xdiode_bot1      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.795 l=20    ad=1.391 as=1.391 pd=10.17 ps=10.17 $ two fingers carry 1 uA
 xdiode_cascode1  iu_feed ncas diode_source vss  sky130_fd_pr__nfet_01v8      w=2.38  l=1     ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ cell cascode density
 
 * ------------------------------------------------------------------------------
@@ -47,17 +47,33 @@ xncas_diode0     ncas ncas ncas_stack1 vss      sky130_fd_pr__nfet_01v8      w=0
 xncas_diode1     ncas_stack1 ncas ncas_stack2 vss sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 80 in strong inversion sets the cell pair at 0.3 V
 xncas_diode2     ncas_stack2 ncas ncas_stack3 vss sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 80 in strong inversion sets the cell pair at 0.3 V
 xncas_diode3     ncas_stack3 ncas vss vss       sky130_fd_pr__nfet_01v8      w=0.5   l=20    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 80 in strong inversion sets the cell pair at 0.3 V
-* Stack four copies of the mirror input for a quarter of its current
-xtrim_source0    trim_stack1 pgate vdd vdd      sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 steps of 0.63 nA
-xtrim_source1    trim_stack2 pgate trim_stack1 vdd sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 steps of 0.63 nA
-xtrim_source2    trim_stack3 pgate trim_stack2 vdd sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 steps of 0.63 nA
-xtrim_source3    ntrim pgate trim_stack3 vdd    sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 steps of 0.63 nA
-* The trim diode is four of the cells' 4/20 trim units, so a step is 1/32 of
-* its current.
-xtrim_diode0     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
-xtrim_diode1     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
-xtrim_diode2     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
-xtrim_diode3     ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+* Copy the mirror input whole. ntrim carries about 150 pF of trim gates, and
+* at 100 nA it is within 2 mV of its level 390 us after the supply ramp, with
+* a time constant near 50 us at the end.
+xtrim_source     ntrim pgate vdd vdd            sky130_fd_pr__pfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 100 nA for 32 steps of 0.63 nA
+* The trim diode is twenty of the cells' 4/20 trim units, so a step is 1/160
+* of its current. Four units at a quarter of the current left ntrim short of
+* its level through the whole search.
+xtrim_diode0    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode1    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode2    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode3    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode4    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode5    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode6    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode7    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode8    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode9    ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode10   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode11   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode12   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode13   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode14   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode15   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode16   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode17   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode18   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
+xtrim_diode19   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -75,8 +91,5 @@ cwire_pgate      pgate      vss 3f  $ wire
 cwire_ncas_stack1 ncas_stack1 vss 1f  $ wire
 cwire_ncas_stack2 ncas_stack2 vss 1f  $ wire
 cwire_ncas_stack3 ncas_stack3 vss 1f  $ wire
-cwire_trim_stack1 trim_stack1 vss 1f  $ wire
-cwire_trim_stack2 trim_stack2 vss 1f  $ wire
-cwire_trim_stack3 trim_stack3 vss 1f  $ wire
 
 .ends unit_array

@@ -7,7 +7,7 @@ import math
 UNIT_CURRENT_UA = 0.42
 CELLS           = 7
 SAMPLES_A_CYCLE = 8
-SETTLE_CYCLES   = 16
+SETTLE_CYCLES   = 8
 WINDOW_CYCLES   = 128
 STEP_UA         = 1.0
 RECOVERY_CYCLES = 16
@@ -98,15 +98,18 @@ def recovery_cycles(codes, inputs):
     raise MeasurementError("the loop did not recover before the record ended")
 
 
-def ramp_windows(inputs, count=8, tolerance=1e-6):
-    """Starts of count consecutive windows that follow the last flat stretch before a ramp."""
+def ramp_windows(inputs, count=4, tolerance=1e-6):
+    """Starts of count consecutive windows that follow the last settled level before the ramp."""
+    start = None
     for index in range(SETTLE_CYCLES, len(inputs)):
         held = inputs[index - SETTLE_CYCLES:index]
         if max(held) - min(held) <= tolerance and abs(inputs[index] - held[-1]) > tolerance:
-            if index + count * WINDOW_CYCLES > len(inputs):
-                raise MeasurementError(f"the ramp holds {len(inputs) - index} cycles, {count * WINDOW_CYCLES} needed")
-            return [index + window * WINDOW_CYCLES for window in range(count)]
-    raise MeasurementError("no ramp after a settled level in the record")
+            start = index
+    if start is None:
+        raise MeasurementError("no ramp after a settled level in the record")
+    if start + count * WINDOW_CYCLES > len(inputs):
+        raise MeasurementError(f"the ramp holds {len(inputs) - start} cycles, {count * WINDOW_CYCLES} needed")
+    return [start + window * WINDOW_CYCLES for window in range(count)]
 
 
 def window_error_pct(codes, inputs, start):

@@ -8,9 +8,11 @@ from pathlib import Path
 
 from jujac import measure
 
+HANDOVER_CYCLES = 16
+
 
 def figures(codes, cal_levels, vdd):
-    start = measure.release_cycle(cal_levels, vdd) + measure.SETTLE_CYCLES
+    start = measure.release_cycle(cal_levels, vdd) + HANDOVER_CYCLES
     mean = measure.mean_code(codes, start)
     return {"first_window_code": mean, "error_pct": measure.error_pct(mean, 0.0)}
 

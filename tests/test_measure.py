@@ -151,7 +151,7 @@ def ideal_ramp(offset=0.0, lead=40, length=1024):
 
 def test_ramp_windows_start_after_the_settled_level():
     codes, inputs = ideal_ramp()
-    assert measure.ramp_windows(inputs) == [40 + 128 * window for window in range(8)]
+    assert measure.ramp_windows(inputs) == [40 + 128 * window for window in range(4)]
 
 
 def test_ramp_error_follows_an_offset_of_either_sign():
@@ -162,7 +162,7 @@ def test_ramp_error_follows_an_offset_of_either_sign():
 
 
 def test_short_ramp_fails():
-    codes, inputs = ideal_ramp(length=600)
+    codes, inputs = ideal_ramp(length=400)
     with pytest.raises(measure.MeasurementError):
         measure.ramp_windows(inputs)
 
