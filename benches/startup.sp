@@ -134,10 +134,12 @@ echo cpu_seconds = $seconds
 meas tran done_time   when v(done)=0.9 rise=1
 meas tran cal_time    when v(cal)=0.9 fall=1
 let done_late = done_time + 100n
-meas tran integ1_state_mv find v(inp,inn) at=done_late
-meas tran integ2_state_mv find v(xcore.a2p,xcore.a2n) at=done_late
-let integ1_state_mv = 1000*integ1_state_mv
-let integ2_state_mv = 1000*integ2_state_mv
+let integ1_state = v(inp) - v(inn)
+let integ2_state = v(xcore.a2p) - v(xcore.a2n)
+meas tran integ1_at_done find integ1_state at=done_late
+meas tran integ2_at_done find integ2_state at=done_late
+let integ1_state_mv = 1000*integ1_at_done
+let integ2_state_mv = 1000*integ2_at_done
 echo "integ1_state_mv = $&integ1_state_mv"
 echo "integ2_state_mv = $&integ2_state_mv"
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(cal)

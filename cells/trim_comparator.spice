@@ -25,10 +25,13 @@ xdegenerate_top  degenerate_mid en_bar vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=0
 xdegenerate_bot  copier_source en_bar degenerate_mid vdd sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=13    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the last, 0.8 uS at typical
 xcopier          cal_bus held copier_source vdd sky130_fd_pr__pfet_01v8_lvt  w=8     l=4     ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide for bus headroom at ss_cold
 xhold        held vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ over 1 pF at low cap, for kT/C of 0.015% of Iu
-* Park the stored gate at vss, not vdd, while en is low. The degeneration is then
-* off, and the first store after en rises starts with the copier fully on, so
-* it slews in well under a microsecond instead of waiting on Iu alone.
-xpark            held en_bar vss vss            sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for low leakage onto the stored gate
+* Park the stored gate and the bus at pb, not vss, while en is low. From vss the
+* first store climbs 0.5 V at ss_cold against a 2 us time constant and keeps an
+* error near 0.4% of Iu. pb costs no current and lies 0.15 to 0.4 V above the
+* working level, from where Iu pulls the gate down within a microsecond. Keep
+* every sel low while en is low, or that cell sinks its current from pb.
+xpark_held       held en pb vdd                 sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt to pass pb at ss_cold
+xpark_bus        cal_bus en pb vdd              sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt to pass pb at ss_cold
 
 * Dummy of half the switch's gate area takes back its channel charge as store
 * falls.

@@ -31,8 +31,8 @@ following table. A test marked *not built* is still open and stands in
      - High
      - cal clamps both integrators and resets the latches to a balanced
        pattern, all released at one falling clock edge when done rises.
-     - startup bench, which prints the integrator states at done (*not built*).
-       The clamps are in integ1 and integ2 and the reset pattern in flash.
+     - startup bench, which prints the integrator states at done. The clamps
+       are in integ1 and integ2 and the reset pattern in flash.
    * - 2
      - The noise and leak benches solve a railed operating point, because
        seven cells give at least 400 nA of differential DAC current in any
@@ -54,8 +54,8 @@ following table. A test marked *not built* is still open and stands in
      - High
      - Cell sigma at most 0.4%, 31 trim steps of 0.15% centred on the
        copier's offset.
-     - cal bench prints every final code and flags 0 and 31, and the
-       untrimmed spread row reports the spread (*not built*).
+     - cal bench prints every final code and codes_at_limit, the number of
+       codes at 0 or 31, and the untrimmed spread row reports the spread.
    * - 4
      - Each detector drives a fixed cell, so the level error is a running sum
        of residuals. Residuals within the old 0.25% budget, aligned as a bow,

@@ -45,14 +45,16 @@ def read_columns(path, count):
 
 
 def cycle_samples(rows, vdd):
-    """Code and input of each clock cycle, read half a period after its rising edge."""
+    """Code and input of each clock cycle, read half a period after its rising edge.
+
+    A cycle whose latch outputs are not all logic levels has the code None, which
+    fails any window that holds it.
+    """
     codes, inputs = [], []
     for index in range(SAMPLES_A_CYCLE // 2, len(rows), SAMPLES_A_CYCLE):
         bits, monitor = rows[index][1][:CELLS], rows[index][1][CELLS]
-        for bit in bits:
-            if 0.1 * vdd < bit < 0.9 * vdd:
-                raise MeasurementError(f"latch output {bit:.3f} V at {rows[index][0]:.4g} s is not a logic level")
-        codes.append(sum(bit > vdd / 2 for bit in bits))
+        decided = all(bit <= 0.1 * vdd or bit >= 0.9 * vdd for bit in bits)
+        codes.append(sum(bit > vdd / 2 for bit in bits) if decided else None)
         inputs.append(monitor)
     return codes, inputs
 
@@ -83,7 +85,10 @@ def level_windows(inputs, tolerance=1e-6):
 def mean_code(codes, start, length=WINDOW_CYCLES):
     if start < 0 or start + length > len(codes):
         raise MeasurementError(f"window {start} to {start + length} lies outside {len(codes)} cycles")
-    return sum(codes[start:start + length]) / length
+    window = codes[start:start + length]
+    if None in window:
+        raise MeasurementError(f"cycle {start + window.index(None)} has a latch output that is not a logic level")
+    return sum(window) / length
 
 
 def recovery_cycles(codes, inputs):

@@ -118,8 +118,10 @@ def test_undecided_latch_fails(tmp_path):
     words[1] = "0.9"
     text[4] = " ".join(words)
     path.write_text("\n".join(text))
+    codes, _ = measure.cycle_samples(measure.read_columns(path, 8), VDD)
+    assert codes[0] is None
     with pytest.raises(measure.MeasurementError):
-        measure.cycle_samples(measure.read_columns(path, 8), VDD)
+        measure.mean_code(codes, 0, 4)
 
 
 def test_record_without_a_step_fails():

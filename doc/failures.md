@@ -38,10 +38,13 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Mirror ratio 6% off between the array diode and the cells | Different width bins (W = 4 against 9.76) | The diode is made of fingers in the cells' width bin, tuned to 4.862 um |
 | Every decision failed after a bus swap | Switching the reference cell off kicked the shared gates, and the bus saw about 13 nA for microseconds | A cell steered nowhere dumps its current to vdd, so the reference cell never stops |
 | Operating point failed at ss_cold | Three 0.42/20 devices stacked in the cascode diode | Four 0.5/20 devices |
-| First decision wrong at ss_cold | The stored gate was parked at vdd, so the first store slewed on Iu alone | Park it at vss with the degeneration off |
+| First decision wrong at ss_cold | The stored gate was parked at vdd, so the first store slewed on Iu alone | Park it at vss with the degeneration off (later replaced, see the first decision below) |
 | Comparator dead on the low-Vt bias | Its preamplifier loads were regular pfets on pb | Low-Vt loads |
+| First decision wrong at ss_cold in the whole search | The held gate was parked at vss, 0.53 V below its working level, and from there the copier settles with a time constant of 2 to 3.5 us, so six store cycles left a few percent of Iu | The held gate and the bus are parked at pb by two low-Vt switches while en is low, so the first store starts above its level and Iu pulls it down |
 | Copier corner runs at the wrong supply | The deck set its own vdd after the corner's | The deck line was removed |
 | Trim steps from 0.09% to 0.52% of Iu | Width-scaled trim devices (0.5 to 8 um) fall in different width bins in weak inversion | Every trim device is the same 4/20 unit, in parallel or in series, which gives steps of 0.14% to 0.195% with small carries |
+| Calibration codes pinned at 0 and 31, residuals of 0.8% to 2.4% | The trim bias node ntrim carries about 150 pF of trim-unit gates and was fed by about 26 nA, so after a supply ramp it was still far from its level through the readings and the search | One pgate copy of about 103 nA feeds a trim diode of twenty units. ntrim now settles with a time constant near 50 us, and reset is held 400 us after the supply ramp |
+| Unit current 1.5% low in the loop | The static current at outp = 1 V was centred on 420 nA, but the steering transitions take about 1.5% of Iu | The array diode fingers stay at 4.795 um, which gives 426 nA static and the right current in the loop (dc bench at tt) |
 | Whole-modulator run of 15 minutes at tt | 76 transistors in each unit cell, 31 of them repeated trim devices | Trim units stacked in series and parallel (17) and a PMOS dump switch per bit without its inverter, 52 in all |
 
 ## 5. Benches
