@@ -41,11 +41,15 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), made by `signoff run signoff/jujac.toml` at the corner named. The table is filled from that run's spec/table.md.
+Every figure below comes from the schematic with estimated wire loads, since no layout is drawn yet. The table is the spec/table.md of the run of `signoff run signoff/jujac.toml` by `.ci/run` on this revision, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. No figure comes from a model or an extracted layout.
 
 RESULTS_TABLE
 
-A figure that misses its limit, and every part that is not built yet, stands in `signoff/pending` with its reason.
+A figure that misses its limit, and every part that is not built yet, stands in `signoff/pending` with its reason. The model, its agreement with the transistors, the logic flow, the drawn unit array and two of the four planted faults are not built yet.
+
+The whole-modulator runs take the CPU times below on one core at tt, read from ngspice's own count in the same run. The plan budgets 12 minutes a run, which the dc and startup benches exceed.
+
+CPU_TABLE
 
 ## 3. Use
 
