@@ -39,7 +39,7 @@ sim: corner-name cosim
 	signoff sim $(CONFIG) dc ramp --corner $(CORNER_NAME) --out $(BUILD)/sim/$(CORNER_NAME)
 
 cal: corner-name cosim
-	signoff sim $(CONFIG) cal --corner $(CORNER_NAME) --samples 1 --seed $(SEED) --out $(BUILD)/cal/$(CORNER_NAME)_$(SEED)
+	signoff sim $(CONFIG) cal --corner $(CORNER_NAME) --samples 2 --seed $(SEED) -j 2 --out $(BUILD)/cal/$(CORNER_NAME)_$(SEED)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -71,8 +71,8 @@ following table. A test marked *not built* is still open and stands in
      - The detector holds its input within 0.1 V of the trip point with an
        amplifier and complementary low-Vt followers, then a starved inverter.
      - latch bench at every corner prints rest_voltage_mv and crossing_ns.
-       Schematic, run latch at tt, ss_cold and ff_hot: 38, 39 and 34 mV,
-       70, 67 and 112 ns.
+       Schematic, latch bench at tt, ss_cold and ff_hot: 39, 36 and 34 mV,
+       112, 109 and 112 ns.
    * - 6
      - Abrupt steps of the dc bench drove integ1 to 9 units and integ2 to 27,
        which cut off the d2s outputs.
@@ -80,7 +80,8 @@ following table. A test marked *not built* is still open and stands in
      - Levels are reached by 16-cycle ramps. integ1 is linear to 6 units and
        integ2 to 30, both saturate without wind-up, and d2s outputs may clip
        beyond the outer thresholds.
-     - dc bench ends with an abrupt step and prints recovery_cycles.
+     - dc bench ends with an abrupt step from +2 to -2 uA and prints
+       recovery_cycles, the cycles until a 16-cycle mean is within 0.25 code.
    * - 7
      - 100 MOhm beside the 1 uA reference passes 14.5 nA at ff_hot, so the
        full-scale row reached 1.04%.

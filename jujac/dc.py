@@ -2,10 +2,6 @@
 # dc.py    Figures of the dc bench from its latch samples
 # ==============================================================================
 
-import os
-import sys
-from pathlib import Path
-
 from jujac import measure
 
 LEVELS_UA  = (-2.0, -1.5, 0.0, 1.5, 2.0)
@@ -17,7 +13,7 @@ def level_name(input_ua):
     return f"mean_code_{sign}{abs(input_ua):g}ua".replace(".", "p")
 
 
-def figures(codes, inputs):
+def figures(codes, inputs, vdd=1.8):
     windows = measure.level_windows(inputs)
     found = tuple(round(level, 6) for _, level in windows)
     if found != LEVELS_UA:
@@ -37,18 +33,5 @@ def figures(codes, inputs):
     return result
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    rows = measure.read_columns(folder / "dc_samples.txt", measure.CELLS + 1)
-    codes, inputs = measure.cycle_samples(rows, vdd)
-    for name, value in figures(codes, inputs).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, measure.MeasurementError) as error:
-        print(f"dc measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("dc_samples.txt", figures, "dc")

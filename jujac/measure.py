@@ -3,6 +3,9 @@
 # ==============================================================================
 
 import math
+import os
+import sys
+from pathlib import Path
 
 UNIT_CURRENT_UA = 0.42
 CELLS           = 7
@@ -129,3 +132,21 @@ def release_cycle(levels, vdd):
         if levels[index - 1] > vdd / 2 >= levels[index]:
             return index
     raise MeasurementError("the control line never falls")
+
+
+# ------------------------------------------------------------------------------
+# Post scripts
+# ------------------------------------------------------------------------------
+
+def run_post(samples_name, figures, bench):
+    """Read a bench's samples from its run folder and print its figures, or fail."""
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        rows = read_columns(folder / samples_name, CELLS + 1)
+        codes, inputs = cycle_samples(rows, vdd)
+        for name, value in figures(codes, inputs, vdd).items():
+            print(f"{name} = {value:.6g}")
+    except (OSError, ValueError, MeasurementError) as error:
+        print(f"{bench} measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -131,8 +131,10 @@ def test_record_without_a_step_fails():
 
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(FileNotFoundError):
-        dc.main()
+    with pytest.raises(SystemExit) as stop:
+        measure.run_post("dc_samples.txt", dc.figures, "dc")
+    assert stop.value.code == 1
+    assert "dc measurement failed" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------

@@ -41,15 +41,40 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-Every figure below comes from the schematic with estimated wire loads, since no layout is drawn yet. The table is the spec/table.md of the run of `signoff run signoff/jujac.toml` by `.ci/run` on this revision, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. No figure comes from a model or an extracted layout.
+Every figure below comes from the schematic with estimated wire loads, since no layout is drawn yet. The table condenses spec/table.md of the run of `signoff run signoff/jujac.toml` by `.ci/run` on this revision, and gives the worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. No figure comes from a model or an extracted layout.
 
-RESULTS_TABLE
+The rows and their worst figures are listed in the following table.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Power of modulator and bias at 1.8 V and 27 C | at most 120 | 49.98 | uW | ff_hot | met, schematic |
+| Power, stretch limit | at most 60 | 49.98 | uW | ff_hot | met, schematic |
+| 128-cycle mean code at -1.5, 0 and +1.5 uA, mid-scale trim | at most 1 | 1.34 | % FS | ff_hot | missed, schematic (tt 0.38, ss_cold 0.83) |
+| 128-cycle mean code at -2 and +2 uA | at most 1 | 1.03 | % FS | tt | missed, schematic (ss_cold and ff_hot 0.70) |
+| First window after supply ramp, reset and calibration | at most 1 | 0.11 | % FS | ff_hot | met at tt and ff_hot, not measured at ss_cold |
+| Each 128-cycle window of a slow ramp, typical | at most 1 | 0.56 | % FS | tt | met, schematic |
+| Leak pole of each integrator | 0 to 1600 | 44 to 144 | Hz | all corners | met, schematic |
+| Unit current error from the cells' mean after trim, 8 samples | at most 0.3 | 0.47 | % | ss_cold sample 4 | missed in 3 of 24 samples, schematic |
+| Unit current error from the cells' mean before trim, 8 samples | reported | 0.27 to 0.92 | % | all corners | measured, schematic |
+| Latch decision 250 ns after a 50 nA overdrive step | at least 1 | 1 | | all corners | met, schematic |
+| Input-referred noise from 1 Hz to 2 kHz, estimate from .noise | at most 200 | 110.7 | pA rms | tt | met, schematic |
+| Peak SNDR after calibration | at least 66 | | dB | | not built (model) |
+| SFDR after calibration, stretch | at least 78 | | dB | | not built (model) |
+| Model mean code against transistors | at most 0.5 | | % FS | | not built (model) |
+| Trim search bench, failed checks | at most 0 | 0 | | Icarus | met |
+| Outputs unknown after reset | at most 0 | 0 | | Icarus | met |
+| Setup and hold slack, route violations of the logic | at least 0, at most 0 | | | | not built (flow) |
 
 A figure that misses its limit, and every part that is not built yet, stands in `signoff/pending` with its reason. The model, its agreement with the transistors, the logic flow, the drawn unit array and two of the four planted faults are not built yet.
 
-The whole-modulator runs take the CPU times below on one core at tt, read from ngspice's own count in the same run. The plan budgets 12 minutes a run, which the dc and startup benches exceed.
+The whole-modulator runs take the CPU times below at tt, each on one core but with the other runs of the same CI run beside it, read from ngspice's own count. The plan budgets 12 minutes a run, which the dc and startup benches exceed.
 
-CPU_TABLE
+| Bench | Cycles | CPU at tt |
+|---|---|---|
+| dc | 760 | 909 s |
+| ramp | 544 | 667 s |
+| power | 128 | 125 s |
+| startup | 708 | 1783 s |
 
 ## 3. Use
 
@@ -60,7 +85,7 @@ make sim CORNER=tt
 make test
 ```
 
-`make sim` takes CORNER as tt, ss or ff and prints the mean code at each DC level and each window of the slow ramp. `make cal CORNER=ss SEED=3` runs the power-up calibration of one mismatch sample with the outputs held at 1 V and prints every unit current before and after trim. `make signoff` runs the whole sign-off, which is what CI runs through `.ci/run`.
+`make sim` takes CORNER as tt, ss or ff and prints the mean code at each DC level and each window of the slow ramp. `make cal CORNER=ss SEED=3` runs the power-up calibration of two mismatch samples drawn from seed 3, with the array outputs held at 1 V, and prints every unit current before and after trim. `make signoff` runs the whole sign-off, which is what CI runs through `.ci/run`.
 
 ## 4. Tools
 

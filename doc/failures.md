@@ -52,3 +52,13 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Failure | Cause | Fix |
 |---|---|---|
 | Leak pole of 5.3 kHz and noise of 675 pA in the balanced benches | Steering one cell both ways makes its switch pair a differential pair whose gm loads integ1 | Balance three cells against three, with the fourth dumping to vdd |
+
+## 6. Open failures
+
+These are still open and stand in signoff/pending.
+
+| Failure | What is known | Next step |
+|---|---|---|
+| Start-up bench stops at ss_cold | The transient stops with timestep too small at 90 us, during the reset hold, in the two-device starve stack of a detector. A single device in its place removed the stack but slowed the detector at ff_hot (crossing 1103 ns) | Find the stiff node in the stack at low temperature |
+| Mean code 1.34% off at ff_hot, full scale 1.03% off at tt | Only one window misses at each corner, and the static unit current fell 0.6% when the trim bias changed | Re-centre Iu in the loop and read the integrator states at the window edges |
+| Trim residual above 0.3% in 3 of 8 ss_cold samples | The first store at ss_cold still starts about 8 mV from its level | Hold the first store longer or raise en earlier |
