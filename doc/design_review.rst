@@ -45,8 +45,9 @@ following table. A test marked *not built* is still open and stands in
        (5.3 kHz leak pole, 675 pA), so three cells face three and the fourth
        dumps to vdd.
      - integ and noise benches print each integrator's differential operating
-       point and print their figure as failed above 5 mV. Schematic, tt:
-       leak poles of 67 and 56 Hz, noise of 115 pA rms.
+       point and print their figure as failed above 5 mV. Schematic, CI run
+       of signoff run: leak poles of 44 to 144 Hz over the three corners,
+       noise of 110.7 pA rms at tt, all operating points at 0 mV.
    * - 3
      - The trim range was sized against the cell's spread, but each cell is
        trimmed to the reference, so the correction has sqrt(2) times that
@@ -71,8 +72,9 @@ following table. A test marked *not built* is still open and stands in
      - The detector holds its input within 0.1 V of the trip point with an
        amplifier and complementary low-Vt followers, then a starved inverter.
      - latch bench at every corner prints rest_voltage_mv and crossing_ns.
-       Schematic, latch bench at tt, ss_cold and ff_hot: 39, 36 and 34 mV,
-       112, 109 and 112 ns.
+       Schematic, signoff sim of the latch bench at tt, ss_cold and ff_hot:
+       39, 36 and 34 mV, 112, 109 and 112 ns. The CI run of signoff run
+       finds the decision correct at all three.
    * - 6
      - Abrupt steps of the dc bench drove integ1 to 9 units and integ2 to 27,
        which cut off the d2s outputs.
@@ -89,7 +91,8 @@ following table. A test marked *not built* is still open and stands in
      - The benches model a cascoded reference with 1 GOhm, and the unit
        current's absolute error is held to 0.5%.
      - dc bench at ss_cold and ff_hot. bias_gen's pin voltage is printed by
-       the bias bench (0.745 V at tt, so 0.75 nA flows in the 1 GOhm).
+       the bias bench (schematic, signoff sim at tt: 0.745 V, so 0.75 nA
+       flows in the 1 GOhm).
    * - 8
      - Skew between the store switch and the bus select leaves the stored
        gate open while the bus is empty. 1 ns costs 0.39% of Iu.
@@ -149,5 +152,7 @@ also without simulation. They are listed in the following table.
      - A decision now takes ten cycles: six of store, one of hold with the
        bus swap at its falling edge, two of sense and one to decide. The 35
        decisions take 350 cycles (684 us) after a two-cycle synchroniser.
-     - copier bench prints store_settle_pct from a bus started 0.5 V away.
-       The cosim bench prints done_cycle (353 at every corner).
+     - copier bench prints store_settle_pct from a bus started 0.5 V away
+       (schematic, signoff sim: at most 0.027% at the three corners). The
+       cosim bench prints done_cycle (353 at every corner). Neither bench is
+       read by a row, so the CI run does not run them.

@@ -55,10 +55,12 @@ Each failure met during design is kept here with its cause and its fix, newest l
 
 ## 6. Open failures
 
-These are still open and stand in signoff/pending.
+These are still open. The copier bench and pb rows concern no row of the specification and are kept here only. The others stand in signoff/pending.
 
 | Failure | What is known | Next step |
 |---|---|---|
 | Start-up bench stops at ss_cold | The transient stops with timestep too small at 90 us, during the reset hold, in the two-device starve stack of a detector. A single device in its place removed the stack but slowed the detector at ff_hot (crossing 1103 ns) | Find the stiff node in the stack at low temperature |
 | Mean code 1.34% off at ff_hot, full scale 1.03% off at tt | Only one window misses at each corner, and the static unit current fell 0.6% when the trim bias changed | Re-centre Iu in the loop and read the integrator states at the window edges |
+| Copier bench decides 3 of 4 at ss_cold and ff_hot | Its expected code-15 decision was set before the trim units were stacked, and the bench is read by no row | Set its expectations from the present unit array |
+| pb at ss may have two operating points | Scratch runs gave 0.92 V from a fixed-supply .op and 0.815 to 0.85 V after a supply ramp | Sweep bias_gen's start-up at ss_cold |
 | Trim residual above 0.3% in 3 of 8 ss_cold samples | The first store at ss_cold still starts about 8 mV from its level | Hold the first store longer or raise en earlier |
