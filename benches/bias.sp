@@ -1,22 +1,169 @@
-bias generator operating point
-vdd     vdd   0     {vdd}
-iref    vdd   iref  1u
-rref    iref  0     1g
-cref    iref  0     1p
-xbias   vdd   0     iref nb nbc pb pbc feed bias_gen
-vfeed   feed_sense 0 0.7
-* feed test load only
-rfeed   feed  feed_sense 1k
+JUJAC bias generator start-up against its operating point
+* ==============================================================================
+* bias.sp    Bias start-up after 1 us and 1 ms supply ramps
+* ==============================================================================
+.param ramp = 1u
+
+* ------------------------------------------------------------------------------
+* Supply and reference
+* ------------------------------------------------------------------------------
+* The DC values serve the operating point at full supply, the ramps the transients
+vdd        vdd      0      dc {vdd} pwl(0 0 {ramp} {vdd})
+* the reference source powers up with the rail, as an on-chip one would
+iref       vdd      iref   dc 1u    pwl(0 0 {ramp} 1u)
+rref       iref     0      1g
+cref       iref     0      1p
+
+* ------------------------------------------------------------------------------
+* Bias generator
+* ------------------------------------------------------------------------------
+xbias      vdd 0 iref nb nbc pb pbc iu_feed  bias_gen
+
+* ------------------------------------------------------------------------------
+* Modulator loads
+* ------------------------------------------------------------------------------
+* Gate areas of the blocks on each bias net, as MOS capacitors of the same kind:
+* nb 141 um2 (detectors), nbc 16.6 um2 (integ2, d2s), pb 205 um2 (integ2, d2s,
+* references, copier stages), pbc 78 um2 (integ1, integ2, d2s, references)
+xload_nb        0  nb   0   0    sky130_fd_pr__nfet_01v8      w=8.82  l=16   ad=2.558  as=2.558  pd=18.22  ps=18.22  $ detector loads and starves
+xload_nbc       0  nbc  0   0    sky130_fd_pr__nfet_01v8      w=16.58 l=1    ad=4.808  as=4.808  pd=33.74  ps=33.74  $ NMOS cascodes
+xload_pb        vdd pb  vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=51.2  l=4    ad=14.85  as=14.85  pd=102.98 ps=102.98 $ PMOS mirrors
+xload_pbc       vdd pbc vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=78.36 l=1    ad=22.72  as=22.72  pd=157.3  ps=157.3  $ PMOS cascodes
+
+* The copier parks its 1 pF stored gate at pb while en is low
+xpark_held      held 0  pb  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ copier's park switch
+xhold           held vdd  sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                                        $ copier's stored gate
+
+* Unit array diode, two fingers in the cells' width bin, cascodes on. The
+* cells' main pairs and the array's bias sink add 1320 um2 of gate.
+xfeed_cascode_a iu_feed        vdd     diode_source_a 0  sky130_fd_pr__nfet_01v8  w=2.38  l=1   ad=0.6902 as=0.6902 pd=5.34   ps=5.34   $ array diode cascode
+xfeed_top_a     diode_source_a iu_feed diode_mid_a    0  sky130_fd_pr__nfet_01v8  w=4.795 l=20  ad=1.391  as=1.391  pd=10.17  ps=10.17  $ array diode finger
+xfeed_bot_a     diode_mid_a    iu_feed 0              0  sky130_fd_pr__nfet_01v8  w=4.795 l=20  ad=1.391  as=1.391  pd=10.17  ps=10.17  $ array diode finger
+xfeed_cascode_b iu_feed        vdd     diode_source_b 0  sky130_fd_pr__nfet_01v8  w=2.38  l=1   ad=0.6902 as=0.6902 pd=5.34   ps=5.34   $ array diode cascode
+xfeed_top_b     diode_source_b iu_feed diode_mid_b    0  sky130_fd_pr__nfet_01v8  w=4.795 l=20  ad=1.391  as=1.391  pd=10.17  ps=10.17  $ array diode finger
+xfeed_bot_b     diode_mid_b    iu_feed 0              0  sky130_fd_pr__nfet_01v8  w=4.795 l=20  ad=1.391  as=1.391  pd=10.17  ps=10.17  $ array diode finger
+xload_iu_feed   0              iu_feed 0              0  sky130_fd_pr__nfet_01v8  w=66    l=20  ad=19.14  as=19.14  pd=132.58 ps=132.58 $ unit cell pairs
+
 .control
-tran 1u 200u
-meas tran vnb   find v(nb)    at=199u
-meas tran vnbc  find v(nbc)   at=199u
-meas tran vpb   find v(pb)    at=199u
-meas tran vpbc  find v(pbc)   at=199u
-meas tran vrefmid find v(xbias.ref_mid) at=199u
-meas tran vprmid find v(xbias.pr_mid) at=199u
-meas tran ifeed find i(vfeed) at=199u
-meas tran isup  avg i(vdd) from=150u to=199u
-meas tran vsu find v(xbias.su) at=199u
+* a failed operating point must fail, not turn into a transient
+optran 1 1 1 0 10u 0
+set failed = 0
+
+* ------------------------------------------------------------------------------
+* Operating point at full supply
+* ------------------------------------------------------------------------------
+save v(nb) v(nbc) v(pb) v(pbc) v(iu_feed) v(xbias.su) @m.xfeed_cascode_a.msky130_fd_pr__nfet_01v8[id] @m.xfeed_cascode_b.msky130_fd_pr__nfet_01v8[id]
+op
+if $sim_status = 0
+  let feed_na = 1e9*(@m.xfeed_cascode_a.msky130_fd_pr__nfet_01v8[id] + @m.xfeed_cascode_b.msky130_fd_pr__nfet_01v8[id])
+  let nb_v = v(nb)
+  let nbc_v = v(nbc)
+  let pb_v = v(pb)
+  let pbc_v = v(pbc)
+  let iu_feed_v = v(iu_feed)
+  echo "nb_v_op = $&nb_v"
+  echo "nbc_v_op = $&nbc_v"
+  echo "pb_v_op = $&pb_v"
+  echo "pbc_v_op = $&pbc_v"
+  echo "iu_feed_v_op = $&iu_feed_v"
+  echo "iu_feed_na_op = $&feed_na"
+
+  * gate of the start-up kick, off in operation
+  let kick_gate_mv = 1000*v(xbias.su)
+  echo "kick_gate_mv = $&kick_gate_mv"
+  set op_values = ( $&nb_v $&nbc_v $&pb_v $&pbc_v $&iu_feed_v $&feed_na )
+else
+  echo "operating point failed"
+  set failed = 1
+end
+
+* ------------------------------------------------------------------------------
+* Supply ramps
+* ------------------------------------------------------------------------------
+* Read each node 50 us after the ramp ends, and the last time after the ramp
+* that it stood more than 1 mV from that value. A reset drops the save list.
+foreach case 1u 1m
+  alterparam ramp = $case
+  reset
+  optran 1 1 1 0 10u 0
+  save v(nb) v(nbc) v(pb) v(pbc) v(iu_feed) @m.xfeed_cascode_a.msky130_fd_pr__nfet_01v8[id] @m.xfeed_cascode_b.msky130_fd_pr__nfet_01v8[id]
+  let ramp_s = $case
+  let stop_s = ramp_s + 50u
+  let bound_s = ramp_s/20
+  if bound_s > 1u
+    let bound_s = 1u
+  end
+  set stop = "$&stop_s"
+  set bound = "$&bound_s"
+  tran 10n $stop 0 $bound
+  let last = length(time) - 1
+  if $sim_status = 0 & time[last] > 0.999*$stop
+    let feed = @m.xfeed_cascode_a.msky130_fd_pr__nfet_01v8[id] + @m.xfeed_cascode_b.msky130_fd_pr__nfet_01v8[id]
+    let feed_na = 1e9*feed[last]
+    let nb_v = v(nb)[last]
+    let nbc_v = v(nbc)[last]
+    let pb_v = v(pb)[last]
+    let pbc_v = v(pbc)[last]
+    let iu_feed_v = v(iu_feed)[last]
+    let away = abs(v(nb) - nb_v) gt 1m
+    let away = away or (abs(v(nbc) - nbc_v) gt 1m)
+    let away = away or (abs(v(pb) - pb_v) gt 1m)
+    let away = away or (abs(v(pbc) - pbc_v) gt 1m)
+    let away = away or (abs(v(iu_feed) - iu_feed_v) gt 1m)
+    let settle_us = 1e6*(vecmax(time*away) - $case)
+    if settle_us < 0
+      let settle_us = 0
+    end
+    echo "nb_v_ramp_$case = $&nb_v"
+    echo "nbc_v_ramp_$case = $&nbc_v"
+    echo "pb_v_ramp_$case = $&pb_v"
+    echo "pbc_v_ramp_$case = $&pbc_v"
+    echo "iu_feed_v_ramp_$case = $&iu_feed_v"
+    echo "iu_feed_na_ramp_$case = $&feed_na"
+    echo "settle_us_ramp_$case = $&settle_us"
+    set ramp_$case = ( $&nb_v $&nbc_v $&pb_v $&pbc_v $&iu_feed_v $&feed_na )
+  else
+    echo "transient after the $case ramp failed"
+    set failed = 1
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Largest disagreement
+* ------------------------------------------------------------------------------
+if $failed = 0
+  setplot const
+  let readings = vector(18)
+  let index = 0
+  foreach value $op_values $ramp_1u $ramp_1m
+    let readings[index] = $value
+    let index = index + 1
+  end
+  let worst_mv = 0
+  let node = 0
+  while node < 5
+    let three = vector(3)
+    let three[0] = readings[node]
+    let three[1] = readings[node + 6]
+    let three[2] = readings[node + 12]
+    let spread_mv = 1000*(vecmax(three) - vecmin(three))
+    if spread_mv > worst_mv
+      let worst_mv = spread_mv
+    end
+    let node = node + 1
+  end
+  let three[0] = readings[5]
+  let three[1] = readings[11]
+  let three[2] = readings[17]
+  let feed_spread_pct = 100*(vecmax(three) - vecmin(three))/mean(three)
+  echo "iu_feed_spread_pct = $&feed_spread_pct"
+  echo "startup_disagreement_mv = $&worst_mv"
+else
+  echo "startup_disagreement_mv = failed"
+end
+
+* CPU time of the analysis
+rusage time > rusage.txt
+source benches/cpu_time.sp
 .endc
 .end

@@ -45,18 +45,21 @@ xcore      vdd 0 iref inp inn clk cal 0 0 0 cmp
 + jujac_core
 ccmp       cmp      0      5f
 
+* KLU solves the whole modulator 1.5 times faster than Sparse, with the same
+* timepoints and iterations (60 us profile at tt)
+.option klu
+
 .control
-tran 244.140625n 1484.375u
-* CPU time of the analysis, read back from rusage
-rusage time > rusage.txt
-fopen usage rusage.txt
-fread line $usage length
-fclose $usage
-strstr offset "$line" "="
-let offset = $offset + 1
-strslice seconds "$line" $&offset 40
-echo cpu_seconds = $seconds
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
+
+* bound the step, or trap lets it grow to the print step and the flash latches
+* codes that are not thermometer codes
+tran 244.140625n 1484.375u 0 100n
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
 wrdata dc_samples.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
+
+* CPU time of the analysis
+rusage time > rusage.txt
+source benches/cpu_time.sp
 .endc
 .end

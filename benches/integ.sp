@@ -33,8 +33,10 @@ xd2s       vdd 0 sum_p sum_n iq0 iq1 iq2 iq3 iq4 iq5 iq6 nbc pb pbc  d2s
 xflash     vdd 0 iq0 iq1 iq2 iq3 iq4 iq5 iq6 0 vdd
 + q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6 nb pb pbc  flash
 
-* Balance the DAC three against three, with cell 3 dumping to vdd. Steering it
-* both ways would load the integrator with the switch pair's gm
+* Steer cells 0 to 2 to inn and cells 3 to 6 to inp, as in conversion, so all
+* seven cells and their noise are in. The servo carries the odd cell's 420 nA
+* (half of it in each inductor). Steering one cell both ways would load the
+* integrator with the switch pair's gm.
 xunits     vdd 0 vdd vdd vdd 0 0 0 0
 + 0 0 0 vdd vdd vdd vdd
 + 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
@@ -62,6 +64,8 @@ let integ1_op_mv = 1000*(v(inp)-v(inn))
 let integ2_op_mv = 1000*(v(a2p)-v(a2n))
 echo "integ1_op_mv = $&integ1_op_mv"
 echo "integ2_op_mv = $&integ2_op_mv"
+let servo_na = 1e9*i(lservo1)
+echo "servo_na = $&servo_na"
 if (abs(integ1_op_mv) le 5) and (abs(integ2_op_mv) le 5)
   set operating_ok = 1
 end
@@ -87,5 +91,9 @@ if $?operating_ok
 else
   echo "leak_pole_hz = failed"
 end
+
+* CPU time of the analysis
+rusage time > rusage.txt
+source benches/cpu_time.sp
 .endc
 .end

@@ -9,6 +9,8 @@ Latch bench: one detector at the middle threshold and its latch
 .param edge0  = 100n
 .param step_a = {edge0 + 4*period - 250n}
 .param step_b = {edge0 + 6*period - 250n}
+.param fall_a = {edge0 + 7.5*period + 2.5n}
+.param fall_b = {edge0 + 8.5*period + 2.5n}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -53,6 +55,43 @@ cq        q       vss     20f   $ unit cell steering
 cqb       qb      vss     20f   $ unit cell steering
 
 * ------------------------------------------------------------------------------
+* Data at the falling edge
+* ------------------------------------------------------------------------------
+* Each latch sees its data rise at the falling clock edge of cycle 7 and fall at
+* that of cycle 8, from 2 ns before the edge's midpoint to 2 ns after it. While
+* both phases overlap, the new data must not reach q before the next rising edge.
+vedge0    edge_src0 vss   pwl(0 0 {fall_a+-2n} 0 {fall_a+-2n+0.5n} {vdd} {fall_b+-2n} {vdd} {fall_b+-2n+0.5n} 0)
+vedge1    edge_src1 vss   pwl(0 0 {fall_a+-1n} 0 {fall_a+-1n+0.5n} {vdd} {fall_b+-1n} {vdd} {fall_b+-1n+0.5n} 0)
+vedge2    edge_src2 vss   pwl(0 0 {fall_a+0} 0 {fall_a+0+0.5n} {vdd} {fall_b+0} {vdd} {fall_b+0+0.5n} 0)
+vedge3    edge_src3 vss   pwl(0 0 {fall_a+1n} 0 {fall_a+1n+0.5n} {vdd} {fall_b+1n} {vdd} {fall_b+1n+0.5n} 0)
+vedge4    edge_src4 vss   pwl(0 0 {fall_a+2n} 0 {fall_a+2n+0.5n} {vdd} {fall_b+2n} {vdd} {fall_b+2n+0.5n} 0)
+redge0    edge_src0 edge_d0 1k
+redge1    edge_src1 edge_d1 1k
+redge2    edge_src2 edge_d2 1k
+redge3    edge_src3 edge_d3 1k
+redge4    edge_src4 edge_d4 1k
+cw_edge0  edge_d0  vss     2f    $ wire
+cw_edge1  edge_d1  vss     2f    $ wire
+cw_edge2  edge_d2  vss     2f    $ wire
+cw_edge3  edge_d3  vss     2f    $ wire
+cw_edge4  edge_d4  vss     2f    $ wire
+xedge0    vdd vss edge_d0 clk rst edge_q0 edge_qb0  latch
+xedge1    vdd vss edge_d1 clk rst edge_q1 edge_qb1  latch
+xedge2    vdd vss edge_d2 clk rst edge_q2 edge_qb2  latch
+xedge3    vdd vss edge_d3 clk rst edge_q3 edge_qb3  latch
+xedge4    vdd vss edge_d4 clk rst edge_q4 edge_qb4  latch
+cedge0    edge_q0  vss     20f   $ unit cell steering
+cedge1    edge_q1  vss     20f   $ unit cell steering
+cedge2    edge_q2  vss     20f   $ unit cell steering
+cedge3    edge_q3  vss     20f   $ unit cell steering
+cedge4    edge_q4  vss     20f   $ unit cell steering
+cedgeb0   edge_qb0 vss     20f   $ unit cell steering
+cedgeb1   edge_qb1 vss     20f   $ unit cell steering
+cedgeb2   edge_qb2 vss     20f   $ unit cell steering
+cedgeb3   edge_qb3 vss     20f   $ unit cell steering
+cedgeb4   edge_qb4 vss     20f   $ unit cell steering
+
+* ------------------------------------------------------------------------------
 * Clock and reset
 * ------------------------------------------------------------------------------
 vclk      clk_src vss     pulse(0 {vdd} {edge0} 5n 5n {period/2-5n} {period})
@@ -62,11 +101,13 @@ cw_clk    clk     vss     5f    $ wire
 vrst      rst     vss     pwl(0 {vdd} {edge0+1.5*period} {vdd} {edge0+1.5*period+5n} 0)
 
 .control
-save vdd in det q qb clk i(vref) i(vsink)
+save vdd in det q qb clk i(vref) i(vsink) edge_q0 edge_q1 edge_q2 edge_q3 edge_q4
 * step times match step_a and step_b above
 let step_a = 7662.5e-9
 let step_b = 11568.75e-9
-let stop   = step_b + 500e-9
+let fall_a = 100e-9 + 7.5*1953.125e-9 + 2.5e-9
+let fall_b = 100e-9 + 8.5*1953.125e-9 + 2.5e-9
+let stop   = fall_b + 1200e-9
 let fire_a = step_a + 272.5e-9
 let fire_b = step_b + 272.5e-9
 let rest_a = step_a - 2e-9
@@ -75,7 +116,8 @@ let rest_b = step_b - 2e-9
 let hold_a = step_a - 1680.625e-9
 let hold_b = step_b - 1680.625e-9
 let edge_b = step_b + 252.5e-9
-tran 0.5n $&stop
+* bound the step, since the latch regenerates
+tran 0.5n $&stop 0 0.5n
 
 * a failed measure keeps its old value, so start each at one that fails
 let vtrip    = 0
@@ -105,8 +147,39 @@ let ok_h  = (q_hold_a gt 0.9*supply) and (q_hold_b lt 0.1*supply)
 let good  = ok_a and ok_b and ok_h
 let clock_q = 1e9*(tq_b - edge_b)
 echo "correct = $&good"
+
+* q holds through each falling edge and takes the data at the next rising edge
+let before_a = fall_a - 20e-9
+let after_a  = fall_a + 900e-9
+let taken_a  = fall_a + 976.5625e-9 + 30e-9
+let before_b = fall_b - 20e-9
+let after_b  = fall_b + 900e-9
+let taken_b  = fall_b + 976.5625e-9 + 30e-9
+let edge_holds = 1
+let glitch = 0
+let n = 0
+while n < 5
+  meas tran edge_rise_most max v(edge_q$&n) from=$&before_a to=$&after_a
+  meas tran edge_fall_least min v(edge_q$&n) from=$&before_b to=$&after_b
+  let glitch = max(glitch, max(edge_rise_most, supply - edge_fall_least))
+  meas tran edge_before find v(edge_q$&n) at=$&before_a
+  meas tran edge_hold_a find v(edge_q$&n) at=$&after_a
+  meas tran edge_take_a find v(edge_q$&n) at=$&taken_a
+  meas tran edge_hold_b find v(edge_q$&n) at=$&after_b
+  meas tran edge_take_b find v(edge_q$&n) at=$&taken_b
+  let case_ok = (edge_before lt 0.1*supply) and (edge_hold_a lt 0.1*supply) and (edge_take_a gt 0.9*supply) and (edge_hold_b gt 0.9*supply) and (edge_take_b lt 0.1*supply)
+  let edge_holds = edge_holds and case_ok
+  let n = n + 1
+end
+let glitch_mv = 1000*glitch
+echo "falling_edge_hold = $&edge_holds"
+echo "falling_edge_glitch_mv = $&glitch_mv"
 echo "rest_voltage_mv = $&rest"
 echo "crossing_ns = $&cross"
 echo "clock_to_q_ns = $&clock_q"
+
+* CPU time of the analysis
+rusage time > rusage.txt
+source benches/cpu_time.sp
 .endc
 .end

@@ -40,20 +40,22 @@ xcore      vdd 0 iref inp inn clk cal 0 0 0 cmp
 + jujac_core
 ccmp       cmp      0      5f
 
+* KLU solves the whole modulator 1.5 times faster than Sparse, with the same
+* timepoints and iterations (60 us profile at tt)
+.option klu
+
 .control
-tran 244.140625n 250u
+save v(vdd) i(vdd)
+
+* bound the step, since the loop runs
+tran 244.140625n 250u 0 100n
 let supply_w = -i(vdd)*v(vdd)
 meas tran supply_avg avg supply_w from=125u to=250u
 let power_uw = supply_avg*1e6
 echo "power_uw = $&power_uw"
-* CPU time of the analysis, read back from rusage
+
+* CPU time of the analysis
 rusage time > rusage.txt
-fopen usage rusage.txt
-fread line $usage length
-fclose $usage
-strstr offset "$line" "="
-let offset = $offset + 1
-strslice seconds "$line" $&offset 40
-echo cpu_seconds = $seconds
+source benches/cpu_time.sp
 .endc
 .end

@@ -44,11 +44,14 @@ XMfeed_c   iu_feed  pbc  feed_mid vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1  
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* With nbc low every cascode is off and no branch conducts, so kick pb low
-* until nbc rises. The regular-Vt pull-up is off once nbc is near 1 V.
+* With nbc low and pbc high every cascode is off and no branch conducts,
+* whatever pb does. Kick pbc low as well as pb until nbc rises, so the PMOS
+* cascode feeding nbc opens and the pair leaves the zero-current state. Once
+* nbc is near 1 V the pull-down holds su within 0.5 mV of vss at every corner.
 XMsu_up    su       nbc  vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=8   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ weak, regular Vt
 XMsu_dn    su       nbc  vss      vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ strong, low trip point
 XMsu_kick  pb       su   vss      vss  sky130_fd_pr__nfet_01v8      w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ kick current
+XMsu_pbc   pbc      su   vss      vss  sky130_fd_pr__nfet_01v8      w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ opens the PMOS cascodes
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -75,21 +75,4 @@ xtrim_diode17   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4 
 xtrim_diode18   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
 xtrim_diode19   ntrim ntrim vss vss            sky130_fd_pr__nfet_01v8      w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cells' trim unit
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cwire_outp       outp       vss 20f  $ wire
-cwire_outn       outn       vss 20f  $ wire
-cwire_cal_bus    cal_bus    vss 30f  $ wire
-cwire_iu_feed    iu_feed    vss 30f  $ wire
-cwire_ncas       ncas       vss 15f  $ wire
-cwire_ntrim      ntrim      vss 20f  $ wire
-cwire_diode_source diode_source vss 3f  $ wire
-cwire_diode_mid  diode_mid  vss 2f  $ wire
-cwire_bias_mid   bias_mid   vss 1f  $ wire
-cwire_pgate      pgate      vss 3f  $ wire
-cwire_ncas_stack1 ncas_stack1 vss 1f  $ wire
-cwire_ncas_stack2 ncas_stack2 vss 1f  $ wire
-cwire_ncas_stack3 ncas_stack3 vss 1f  $ wire
-
 .ends unit_array

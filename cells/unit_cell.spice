@@ -79,44 +79,4 @@ xswitch_n        outn gate_n drain vss          sky130_fd_pr__nfet_01v8      w=0
 xswitch_cal      cal_bus sel drain vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 cuts leakage into the bus when off
 xswitch_dump     vdd gate_dump drain vss        sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cwire_q          q          vss 2f  $ wire
-cwire_qb         qb         vss 2f  $ wire
-cwire_sel        sel        vss 2f  $ wire
-cwire_t0         t0         vss 1f  $ wire
-cwire_t1         t1         vss 1f  $ wire
-cwire_t2         t2         vss 1f  $ wire
-cwire_t3         t3         vss 1f  $ wire
-cwire_t4         t4         vss 1f  $ wire
-cwire_q_bar      q_bar      vss 1f  $ wire
-cwire_qb_bar     qb_bar     vss 1f  $ wire
-cwire_gate_p     gate_p     vss 1f  $ wire
-cwire_gate_n     gate_n     vss 1f  $ wire
-cwire_gate_p_stack gate_p_stack vss 0.5f  $ wire
-cwire_gate_n_stack gate_n_stack vss 0.5f  $ wire
-cwire_gate_dump  gate_dump  vss 1f  $ wire
-cwire_gate_dump_stack1 gate_dump_stack1 vss 0.5f  $ wire
-cwire_gate_dump_stack2 gate_dump_stack2 vss 0.5f  $ wire
-cwire_mid        mid        vss 1f  $ wire
-cwire_source     source     vss 5f  $ wire
-cwire_drain      drain      vss 2f  $ wire
-cwire_trim0      trim0      vss 1f  $ wire
-cwire_trim1      trim1      vss 1f  $ wire
-cwire_trim2      trim2      vss 2f  $ wire
-cwire_trim3      trim3      vss 3f  $ wire
-cwire_trim4      trim4      vss 5f  $ wire
-
-cwire_trim2_stack1 trim2_stack1 vss 0.5f  $ wire
-cwire_trim1_stack1 trim1_stack1 vss 0.5f  $ wire
-cwire_trim1_stack2 trim1_stack2 vss 0.5f  $ wire
-cwire_trim1_stack3 trim1_stack3 vss 0.5f  $ wire
-cwire_trim0_stack1 trim0_stack1 vss 0.5f  $ wire
-cwire_trim0_stack2 trim0_stack2 vss 0.5f  $ wire
-cwire_trim0_stack3 trim0_stack3 vss 0.5f  $ wire
-cwire_trim0_stack4 trim0_stack4 vss 0.5f  $ wire
-cwire_trim0_stack5 trim0_stack5 vss 0.5f  $ wire
-cwire_trim0_stack6 trim0_stack6 vss 0.5f  $ wire
-cwire_trim0_stack7 trim0_stack7 vss 0.5f  $ wire
 .ends unit_cell

@@ -13,7 +13,7 @@ def level_name(input_ua):
     return f"mean_code_{sign}{abs(input_ua):g}ua".replace(".", "p")
 
 
-def figures(codes, inputs, vdd=1.8):
+def figures(codes, inputs, vdd, thermometer):
     windows = measure.level_windows(inputs)
     found = tuple(round(level, 6) for _, level in windows)
     if found != LEVELS_UA:
@@ -30,6 +30,7 @@ def figures(codes, inputs, vdd=1.8):
     result["full_scale_error_pct"]  = max(outer)
     result["full_scale_codes_seen"] = min(seen)
     result["recovery_cycles"]       = measure.recovery_cycles(codes, inputs)
+    result["bubble_cycles"]         = measure.bubble_cycles(thermometer, [start for start, _ in windows])
     return result
 
 

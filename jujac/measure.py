@@ -62,6 +62,33 @@ def cycle_samples(rows, vdd):
     return codes, inputs
 
 
+def is_thermometer(levels):
+    """True when the high latches are q0 up to some qk, as the rising thresholds give."""
+    return all(first or not second for first, second in zip(levels, levels[1:]))
+
+
+def thermometer_flags(rows, vdd):
+    """For each cycle, whether its latch outputs form a thermometer code, or None if undecided."""
+    flags = []
+    for index in range(SAMPLES_A_CYCLE // 2, len(rows), SAMPLES_A_CYCLE):
+        bits = rows[index][1][:CELLS]
+        if all(bit <= 0.1 * vdd or bit >= 0.9 * vdd for bit in bits):
+            flags.append(is_thermometer([bit > vdd / 2 for bit in bits]))
+        else:
+            flags.append(None)
+    return flags
+
+
+def bubble_cycles(flags, starts, length=WINDOW_CYCLES):
+    """Cycles inside the windows whose code is not a thermometer code."""
+    count = 0
+    for start in starts:
+        if start < 0 or start + length > len(flags):
+            raise MeasurementError(f"window {start} to {start + length} lies outside {len(flags)} cycles")
+        count += sum(flag is False for flag in flags[start:start + length])
+    return count
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -145,7 +172,8 @@ def run_post(samples_name, figures, bench):
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         rows = read_columns(folder / samples_name, CELLS + 1)
         codes, inputs = cycle_samples(rows, vdd)
-        for name, value in figures(codes, inputs, vdd).items():
+        flags = thermometer_flags(rows, vdd)
+        for name, value in figures(codes, inputs, vdd, flags).items():
             print(f"{name} = {value:.6g}")
     except (OSError, ValueError, MeasurementError) as error:
         print(f"{bench} measurement failed: {error}", file=sys.stderr)

@@ -5,12 +5,13 @@
 from jujac import measure
 
 
-def figures(codes, inputs, vdd=1.8):
+def figures(codes, inputs, vdd, thermometer):
     starts = measure.ramp_windows(inputs)
     result = {}
     for number, start in enumerate(starts):
         result[f"window_{number}_error_pct"] = measure.window_error_pct(codes, inputs, start)
     result["error_pct"] = max(result.values())
+    result["bubble_cycles"] = measure.bubble_cycles(thermometer, starts)
     return result
 
 

@@ -76,8 +76,50 @@ def test_worst_level_is_taken_in_both_orders():
             inputs += [level] * 160
         codes += [1] * 40
         inputs += [-2.0] * 40
-        result = dc.figures(codes, inputs)
+        result = dc.figures(codes, inputs, VDD, [True] * len(codes))
         assert result["code_error_pct"] == pytest.approx(0.14 / 7 * 100, abs=1 / 128 / 7 * 100)
+
+
+def test_thermometer_codes_rise_from_q0():
+    assert measure.is_thermometer([True, True, True, False, False, False, False])
+    assert measure.is_thermometer([False] * 7)
+    assert measure.is_thermometer([True] * 7)
+    assert not measure.is_thermometer([True, False, True, False, False, False, False])
+    assert not measure.is_thermometer([False, False, False, False, True, True, True])
+
+
+def test_bubbles_are_read_from_the_record(tmp_path):
+    path = write_record(tmp_path / "r.txt", [3] * 4, [0.0] * 4)
+    text = path.read_text().split("\n")
+    for row in range(20, 24):
+        words = text[row].split()
+        words[1], words[7] = "0.0", "1.8"
+        text[row] = " ".join(words)
+    path.write_text("\n".join(text))
+    rows = measure.read_columns(path, 8)
+    codes, _ = measure.cycle_samples(rows, VDD)
+    assert codes == [3, 3, 3, 3]
+    assert measure.thermometer_flags(rows, VDD) == [True, True, False, True]
+
+
+def test_bubbles_are_counted_inside_windows_only():
+    flags = [False] * 5 + [True] * 10 + [False, True, False] + [True] * 5
+    assert measure.bubble_cycles(flags, [5], 10) == 0
+    assert measure.bubble_cycles(flags, [5, 13], 10) == 2
+    assert measure.bubble_cycles(flags, [0], 10) == 5
+
+
+def test_dc_counts_a_bubble_in_a_level_window():
+    codes, inputs = [3] * 8, [0.0] * 8
+    for level in dc.LEVELS_UA:
+        codes += [round(measure.ideal_code(level))] * 160
+        inputs += [level] * 160
+    codes += [1] * 40
+    inputs += [-2.0] * 40
+    flags = [True] * len(codes)
+    flags[8 + 160 + 100] = False
+    flags[8 + 10] = False
+    assert dc.figures(codes, inputs, VDD, flags)["bubble_cycles"] == 1
 
 
 # ------------------------------------------------------------------------------
@@ -86,7 +128,7 @@ def test_worst_level_is_taken_in_both_orders():
 
 def test_missing_levels_fail():
     with pytest.raises(measure.MeasurementError):
-        dc.figures([3] * 400, [0.0] * 400)
+        dc.figures([3] * 400, [0.0] * 400, VDD, [True] * 400)
 
 
 def test_garbled_rows_fail(tmp_path):
@@ -122,6 +164,11 @@ def test_undecided_latch_fails(tmp_path):
     assert codes[0] is None
     with pytest.raises(measure.MeasurementError):
         measure.mean_code(codes, 0, 4)
+
+
+def test_window_past_the_record_fails_the_bubble_count():
+    with pytest.raises(measure.MeasurementError):
+        measure.bubble_cycles([True] * 100, [0])
 
 
 def test_record_without_a_step_fails():
@@ -162,7 +209,7 @@ def test_ramp_error_follows_an_offset_of_either_sign():
     from jujac import ramp
     for offset, expected in ((1.0, 100 / 7), (-1.0, 100 / 7), (0.0, 0.0)):
         codes, inputs = ideal_ramp(offset)
-        assert ramp.figures(codes, inputs)["error_pct"] == pytest.approx(expected, abs=0.2)
+        assert ramp.figures(codes, inputs, VDD, [True] * len(codes))["error_pct"] == pytest.approx(expected, abs=0.2)
 
 
 def test_short_ramp_fails():
@@ -179,10 +226,10 @@ def test_first_window_starts_16_cycles_after_cal_falls():
     from jujac import startup
     cal = [VDD] * 30 + [0.0] * 200
     codes = [4] * 46 + [3, 4] * 64 + [0] * 56
-    result = startup.figures(codes, cal, VDD)
+    result = startup.figures(codes, cal, VDD, [True] * len(codes))
     assert result["first_window_code"] == pytest.approx(3.5)
     assert result["error_pct"] == pytest.approx(0.0)
-    shifted = startup.figures([4] * 40 + codes[:-40], cal, VDD)
+    shifted = startup.figures([4] * 40 + codes[:-40], cal, VDD, [True] * len(codes))
     assert shifted["error_pct"] > 1
 
 

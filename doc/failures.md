@@ -9,6 +9,9 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | No room for a PMOS cascode at ss_cold | The regular pfet_01v8 needs a Vsg of 1.23 V at 1 uA at ss, 0 C, so a cascoded source leaves under 0.1 V on a 1.7 V supply | Every mirror on pb and pbc is pfet_01v8_lvt (0.78 V at ss_cold) |
 | Zero-current state of the bias | Every branch has a cascode on nbc, and nbc is fed from pb, so nothing conducts from power-up | Start-up kick on pb, driven by a skewed inverter on nbc that turns off once nbc is near 1 V |
 | Reference pin at 990 V during the supply ramp | The benches fed a constant 1 uA into the pin while the chip was still unpowered, and only the 1 GOhm could take it | The bench reference ramps with the supply, as an on-chip source does. A kit junction diode to vdd was tried first and dropped, because it also moved the detector's crossing at ff_hot from 112 ns to 1103 ns |
+| Bias held off for 90 us after a 10 us supply ramp at ss_cold, and the start-up bench stopped there with timestep too small | The kick pulled only pb. With nbc low and pbc near vdd every cascode stayed off whatever pb did, the reference pumped nb to 34 V, and the bias snapped on when nbc crept past 0.6 V at 90.2 us (scratch run of the start-up deck to 90 us, schematic). The failure note had blamed a detector's starve stack, the node ngspice named | The kick pulls pbc low as well (XMsu_pbc). The bias bench now reads 0.001 mV of start-up disagreement at ss_cold, where the old cell read 21270 mV (signoff sim, schematic) |
+| A forced operating-point failure read as a result (pb at 0, 1137.59 mV of disagreement) | ngspice silently continues a failed .op as a transient | The bias bench turns that fallback off with optran and tests sim_status, and prints its figure as failed |
+| A disagreement of 0.001 mV was shown as not measured | signoff takes so small a figure for one that lacks its unit's prefix | The bench lists it under as_printed |
 
 ## 2. Quantizer
 
