@@ -7,24 +7,36 @@ JUJAC power-up calibration, unit currents before and after trim
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* Read and release only after 390 us: ntrim slews into about 150 pF of trim
-* gates after the supply ramp and is within 2 mV of its final level by then.
+* Start from the powered operating point with reset held, so ntrim is at its
+* level from the first cycle; the start-up bench covers the supply ramp. The
+* logic's lines are low at the operating point and take their reset levels
+* just after it, which moves ntrim by 0.5 mV and the readings before trim by
+* under 0.01%.
+* Read after done only once ntrim has recovered from parking the held gate at
+* pb, which kicks it with a time constant of about 9 cycles.
 .param period       = 1953.125n
 .param edge         = 5n
-.param before_start = {200*period}
-.param release      = {222.25*period}
-.param after_start  = {579*period}
-.param window       = {3*period}
+* search counts the cycles from release to done: three to start, ten more of
+* the first store and 35 decisions of ten
+.param search       = 363
+.param recover      = 20
+.param dwell        = 3
+.param before_start = {1*period}
+.param release      = {(1+7*dwell+0.25)*period}
+.param after_start  = {(search+recover+2+7*dwell)*period}
+.csparam after_cycle = {search+recover+2+7*dwell}
+.csparam dwell_cycles = {dwell}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and clock
 * ------------------------------------------------------------------------------
-vdd        vdd      0      pwl(0 0 10u {vdd})
-* the reference source powers up with the rail, as an on-chip one would
-iref       vdd      iref   pwl(0 0 10u 1u)
+vdd        vdd      0      {vdd}
+iref       vdd      iref   1u
 rref       iref     0      1g
 cref       iref     0      1p
-vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
+* A sine clock gives the logic the same edges, each crossing mid-rail 5 ns
+* after the grid, without a breakpoint at every edge
+vclk       clk_src  0      sin({vdd/2} {vdd/2} {1/period} 0 0 -1)
 rclk       clk_src  clk    1k
 cclk       clk      0      10f   $ wire
 
@@ -45,20 +57,20 @@ voutn      outn     0      1.0
 * ------------------------------------------------------------------------------
 * Steer cell k alone to outp for three cycles, at mid-scale trim and again
 * after the search, while every other cell dumps to vdd
-vq0        q0_src    0  pwl(0 0 {before_start+0*period} 0 {before_start+0*period+edge} {vdd} {before_start+0*period+window} {vdd} {before_start+0*period+window+edge} 0
-+ {after_start+0*period} 0 {after_start+0*period+edge} {vdd} {after_start+0*period+window} {vdd} {after_start+0*period+window+edge} 0)
-vq1        q1_src    0  pwl(0 0 {before_start+3*period} 0 {before_start+3*period+edge} {vdd} {before_start+3*period+window} {vdd} {before_start+3*period+window+edge} 0
-+ {after_start+3*period} 0 {after_start+3*period+edge} {vdd} {after_start+3*period+window} {vdd} {after_start+3*period+window+edge} 0)
-vq2        q2_src    0  pwl(0 0 {before_start+6*period} 0 {before_start+6*period+edge} {vdd} {before_start+6*period+window} {vdd} {before_start+6*period+window+edge} 0
-+ {after_start+6*period} 0 {after_start+6*period+edge} {vdd} {after_start+6*period+window} {vdd} {after_start+6*period+window+edge} 0)
-vq3        q3_src    0  pwl(0 0 {before_start+9*period} 0 {before_start+9*period+edge} {vdd} {before_start+9*period+window} {vdd} {before_start+9*period+window+edge} 0
-+ {after_start+9*period} 0 {after_start+9*period+edge} {vdd} {after_start+9*period+window} {vdd} {after_start+9*period+window+edge} 0)
-vq4        q4_src    0  pwl(0 0 {before_start+12*period} 0 {before_start+12*period+edge} {vdd} {before_start+12*period+window} {vdd} {before_start+12*period+window+edge} 0
-+ {after_start+12*period} 0 {after_start+12*period+edge} {vdd} {after_start+12*period+window} {vdd} {after_start+12*period+window+edge} 0)
-vq5        q5_src    0  pwl(0 0 {before_start+15*period} 0 {before_start+15*period+edge} {vdd} {before_start+15*period+window} {vdd} {before_start+15*period+window+edge} 0
-+ {after_start+15*period} 0 {after_start+15*period+edge} {vdd} {after_start+15*period+window} {vdd} {after_start+15*period+window+edge} 0)
-vq6        q6_src    0  pwl(0 0 {before_start+18*period} 0 {before_start+18*period+edge} {vdd} {before_start+18*period+window} {vdd} {before_start+18*period+window+edge} 0
-+ {after_start+18*period} 0 {after_start+18*period+edge} {vdd} {after_start+18*period+window} {vdd} {after_start+18*period+window+edge} 0)
+vq0        q0_src    0  pwl(0 0 {before_start+0*dwell*period} 0 {before_start+0*dwell*period+edge} {vdd} {before_start+1*dwell*period} {vdd} {before_start+1*dwell*period+edge} 0
++ {after_start+0*dwell*period} 0 {after_start+0*dwell*period+edge} {vdd} {after_start+1*dwell*period} {vdd} {after_start+1*dwell*period+edge} 0)
+vq1        q1_src    0  pwl(0 0 {before_start+1*dwell*period} 0 {before_start+1*dwell*period+edge} {vdd} {before_start+2*dwell*period} {vdd} {before_start+2*dwell*period+edge} 0
++ {after_start+1*dwell*period} 0 {after_start+1*dwell*period+edge} {vdd} {after_start+2*dwell*period} {vdd} {after_start+2*dwell*period+edge} 0)
+vq2        q2_src    0  pwl(0 0 {before_start+2*dwell*period} 0 {before_start+2*dwell*period+edge} {vdd} {before_start+3*dwell*period} {vdd} {before_start+3*dwell*period+edge} 0
++ {after_start+2*dwell*period} 0 {after_start+2*dwell*period+edge} {vdd} {after_start+3*dwell*period} {vdd} {after_start+3*dwell*period+edge} 0)
+vq3        q3_src    0  pwl(0 0 {before_start+3*dwell*period} 0 {before_start+3*dwell*period+edge} {vdd} {before_start+4*dwell*period} {vdd} {before_start+4*dwell*period+edge} 0
++ {after_start+3*dwell*period} 0 {after_start+3*dwell*period+edge} {vdd} {after_start+4*dwell*period} {vdd} {after_start+4*dwell*period+edge} 0)
+vq4        q4_src    0  pwl(0 0 {before_start+4*dwell*period} 0 {before_start+4*dwell*period+edge} {vdd} {before_start+5*dwell*period} {vdd} {before_start+5*dwell*period+edge} 0
++ {after_start+4*dwell*period} 0 {after_start+4*dwell*period+edge} {vdd} {after_start+5*dwell*period} {vdd} {after_start+5*dwell*period+edge} 0)
+vq5        q5_src    0  pwl(0 0 {before_start+5*dwell*period} 0 {before_start+5*dwell*period+edge} {vdd} {before_start+6*dwell*period} {vdd} {before_start+6*dwell*period+edge} 0
++ {after_start+5*dwell*period} 0 {after_start+5*dwell*period+edge} {vdd} {after_start+6*dwell*period} {vdd} {after_start+6*dwell*period+edge} 0)
+vq6        q6_src    0  pwl(0 0 {before_start+6*dwell*period} 0 {before_start+6*dwell*period+edge} {vdd} {before_start+7*dwell*period} {vdd} {before_start+7*dwell*period+edge} 0
++ {after_start+6*dwell*period} 0 {after_start+6*dwell*period+edge} {vdd} {after_start+7*dwell*period} {vdd} {after_start+7*dwell*period+edge} 0)
 vlow       low_src  0      0
 
 rq0        q0_src    q0_in    1k
@@ -110,115 +122,86 @@ xcopier    vdd 0 cal_bus en store sense clk cmp pb  trim_comparator
 ccmp       cmp      0      5f    $ wire
 
 * ------------------------------------------------------------------------------
-* Trim search
+* Trim search and control lines
 * ------------------------------------------------------------------------------
-.model input_bridge   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
-.model control_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
-
-* signoff replaces $ROOT by the project's root, so the run folder finds the library
-.model trim_search d_cosim simulation="$ROOT/build/cosim/trim_sar_cosim.so"
-
-abridge    [clk rst_n cmp] [d_clk d_rst_n d_cmp] input_bridge
-acosim     [d_clk d_rst_n d_cmp]
-+ [d_trim34 d_trim33 d_trim32 d_trim31 d_trim30 d_trim29 d_trim28 d_trim27
-+ d_trim26 d_trim25 d_trim24 d_trim23 d_trim22 d_trim21 d_trim20 d_trim19
-+ d_trim18 d_trim17 d_trim16 d_trim15 d_trim14 d_trim13 d_trim12 d_trim11
-+ d_trim10 d_trim9 d_trim8 d_trim7 d_trim6 d_trim5 d_trim4 d_trim3
-+ d_trim2 d_trim1 d_trim0 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3
-+ d_sel2 d_sel1 d_sel0 d_store d_sense d_en d_cal d_done]
-+ trim_search
-
-.subckt control_line vdd vss digital out
-abridge    [digital] [bridged] control_bridge
-xbuffer    vdd vss bridged out control_buffer
-cload      out vss 10f   $ wire
-.ends control_line
-
-x_trim34  vdd 0 d_trim34  trim34  control_line
-x_trim33  vdd 0 d_trim33  trim33  control_line
-x_trim32  vdd 0 d_trim32  trim32  control_line
-x_trim31  vdd 0 d_trim31  trim31  control_line
-x_trim30  vdd 0 d_trim30  trim30  control_line
-x_trim29  vdd 0 d_trim29  trim29  control_line
-x_trim28  vdd 0 d_trim28  trim28  control_line
-x_trim27  vdd 0 d_trim27  trim27  control_line
-x_trim26  vdd 0 d_trim26  trim26  control_line
-x_trim25  vdd 0 d_trim25  trim25  control_line
-x_trim24  vdd 0 d_trim24  trim24  control_line
-x_trim23  vdd 0 d_trim23  trim23  control_line
-x_trim22  vdd 0 d_trim22  trim22  control_line
-x_trim21  vdd 0 d_trim21  trim21  control_line
-x_trim20  vdd 0 d_trim20  trim20  control_line
-x_trim19  vdd 0 d_trim19  trim19  control_line
-x_trim18  vdd 0 d_trim18  trim18  control_line
-x_trim17  vdd 0 d_trim17  trim17  control_line
-x_trim16  vdd 0 d_trim16  trim16  control_line
-x_trim15  vdd 0 d_trim15  trim15  control_line
-x_trim14  vdd 0 d_trim14  trim14  control_line
-x_trim13  vdd 0 d_trim13  trim13  control_line
-x_trim12  vdd 0 d_trim12  trim12  control_line
-x_trim11  vdd 0 d_trim11  trim11  control_line
-x_trim10  vdd 0 d_trim10  trim10  control_line
-x_trim9   vdd 0 d_trim9   trim9   control_line
-x_trim8   vdd 0 d_trim8   trim8   control_line
-x_trim7   vdd 0 d_trim7   trim7   control_line
-x_trim6   vdd 0 d_trim6   trim6   control_line
-x_trim5   vdd 0 d_trim5   trim5   control_line
-x_trim4   vdd 0 d_trim4   trim4   control_line
-x_trim3   vdd 0 d_trim3   trim3   control_line
-x_trim2   vdd 0 d_trim2   trim2   control_line
-x_trim1   vdd 0 d_trim1   trim1   control_line
-x_trim0   vdd 0 d_trim0   trim0   control_line
-x_sel7    vdd 0 d_sel7    sel7    control_line
-x_sel6    vdd 0 d_sel6    sel6    control_line
-x_sel5    vdd 0 d_sel5    sel5    control_line
-x_sel4    vdd 0 d_sel4    sel4    control_line
-x_sel3    vdd 0 d_sel3    sel3    control_line
-x_sel2    vdd 0 d_sel2    sel2    control_line
-x_sel1    vdd 0 d_sel1    sel1    control_line
-x_sel0    vdd 0 d_sel0    sel0    control_line
-x_store   vdd 0 d_store   store   control_line
-x_sense   vdd 0 d_sense   sense   control_line
-x_en      vdd 0 d_en      en      control_line
-x_cal     vdd 0 d_cal     cal     control_line
-x_done    vdd 0 d_done    done    control_line
+.include benches/trim_search.sp
 
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
+* KLU takes a quarter off the CPU time of this deck
+.options klu
+
 .control
-save i(voutp) v(rst_n) v(done) v(cmp)
+save i(voutp) v(rst_n) v(done) v(xunits.ntrim) v(pb) v(cal_bus)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34)
-tran 244.140625n 1171.875u
 
-let half   = v(rst_n)[length(time)-1] / 2
 let period = 1953.125n
-let last   = length(time) - 1
+let stop   = (after_cycle + 7*dwell_cycles) * period
 
-* Mean of each cell's current over the last of its three cycles
+* bound the step, or trap lets it grow between the control edges
+tran 100n $&stop 0 100n
+
+let last   = length(time) - 1
+let supply = v(rst_n)[last]
+let half   = supply / 2
+let failed = 0
+
+* Operating point: the trim bias, pb, and the parked bus at pb
+let ntrim_op = v(xunits.ntrim)[0]
+let pb_op    = v(pb)[0]
+let park_op  = v(cal_bus)[0] - v(pb)[0]
+echo "ntrim_op_v = $&ntrim_op"
+echo "pb_op_v = $&pb_op"
+let op_right = (ntrim_op gt 0.2) * (ntrim_op lt 0.8) * (pb_op gt supply - 1.3) * (pb_op lt supply - 0.5) * (abs(park_op) lt 0.01)
+let failed = failed + (op_right lt 0.5)
+
+* Mean of each cell's current over the last of its three cycles. On the
+* extracted array the first cycle after a steering edge reads up to 0.5% low
+* on the first cell of a set and about 0.05% on the others.
 let before = vector(7)
 let after  = vector(7)
 let k = 0
 while k < 7
-  let from_before = (202 + 3*k) * period
-  let to_before   = from_before + period
-  let from_after  = (581 + 3*k) * period
-  let to_after    = from_after + period
+  let from_before = (1 + (k + 1)*dwell_cycles - 1) * period
+  let to_before   = (1 + (k + 1)*dwell_cycles) * period
+  let from_after  = (after_cycle + (k + 1)*dwell_cycles - 1) * period
+  let to_after    = (after_cycle + (k + 1)*dwell_cycles) * period
+  let current_before = 1
+  let current_after  = 1
   meas tran current_before avg i(voutp) from=$&from_before to=$&to_before > cal_measures.txt
   meas tran current_after  avg i(voutp) from=$&from_after  to=$&to_after  >> cal_measures.txt
+  let failed = failed + (current_before ge 0) + (current_after ge 0)
   let before[$&k] = -1e9 * current_before
   let after[$&k]  = -1e9 * current_after
   let shown_before = before[$&k]
   let shown_after  = after[$&k]
-  echo "unit_current_before_$&k = $&shown_before"
-  echo "unit_current_after_$&k = $&shown_after"
+  if current_before lt 0
+    echo "unit_current_before_$&k = $&shown_before"
+  else
+    echo "unit_current_before_$&k = failed"
+  end
+  if current_after lt 0
+    echo "unit_current_after_$&k = $&shown_after"
+  else
+    echo "unit_current_after_$&k = failed"
+  end
   let k = k + 1
 end
 
-let spread   = 100 * vecmax(abs(before - mean(before))) / mean(before)
-let residual = 100 * vecmax(abs(after - mean(after))) / mean(after)
-echo "spread_pct = $&spread"
-echo "residual_pct = $&residual"
+* Cycles from the reset release to done, which must come before the reading
+let release_time = -1
+let done_time    = -1
+meas tran release_time when v(rst_n)=$&half rise=1 >> cal_measures.txt
+meas tran done_time    when v(done)=$&half  rise=1 >> cal_measures.txt
+let timing_failed = (release_time lt 0) + (done_time lt 0) + (done_time gt after_cycle*period)
+let failed = failed + timing_failed
+let done_cycle = floor((done_time - release_time) / period) + 1
+if timing_failed eq 0
+  echo "done_cycle = $&done_cycle"
+else
+  echo "done_cycle = failed"
+end
 
 * Final codes on the buffered trim lines, most significant bit first
 let at_limit = 0
@@ -238,21 +221,21 @@ while k < 7
 end
 echo "codes_at_limit = $&at_limit"
 
-* Cycles from the reset release to done, which must come before the reading
-meas tran release_time when v(rst_n)=$&half rise=1 > cal_measures.txt
-meas tran done_time    when v(done)=$&half  rise=1 >> cal_measures.txt
-let done_cycle = floor((done_time - release_time) / period) + 1
-echo "done_cycle = $&done_cycle"
+* A failed operating point or reading prints its figures as failed
+echo "cal_failures = $&failed"
+if failed eq 0
+  let spread   = 100 * vecmax(abs(before - mean(before))) / mean(before)
+  let residual = 100 * vecmax(abs(after - mean(after))) / mean(after)
+  echo "spread_pct = $&spread"
+  echo "residual_pct = $&residual"
+else
+  echo "spread_pct = failed"
+  echo "residual_pct = failed"
+end
 
-* CPU time of the analysis, read back from rusage
+* CPU time of the analysis
 rusage time > rusage.txt
-fopen usage rusage.txt
-fread line $usage length
-fclose $usage
-strstr offset "$line" "="
-let offset = $offset + 1
-strslice seconds "$line" $&offset 40
-echo cpu_seconds = $seconds
+source benches/cpu_time.sp
 .endc
 
 .end

@@ -47,8 +47,8 @@ ccmp       cmp      0      5f
 .control
 save v(vdd) i(vdd)
 
-* bound the step, since the loop runs
-tran 244.140625n 250u 0 100n
+* bound the step as in the dc bench, since the loop runs
+tran 244.140625n 250u 0 50n
 let supply_w = -i(vdd)*v(vdd)
 meas tran supply_avg avg supply_w from=125u to=250u
 let power_uw = supply_avg*1e6

@@ -52,9 +52,10 @@ ccmp       cmp      0      5f
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
 
-* bound the step, or trap lets it grow to the print step and the flash latches
-* codes that are not thermometer codes
-tran 244.140625n 1062.5u 0 100n
+* Bound the step at 50 ns. Unbounded, trap grows it to the print step and the
+* flash latches codes that are not thermometer codes; at 100 ns its ringing
+* still flipped latches between clock edges in 1 to 4 of 760 dc cycles at tt.
+tran 244.140625n 1062.5u 0 50n
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
 wrdata ramp_samples.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
 

@@ -58,9 +58,10 @@ xcore      vdd 0 iref inp inn clk cal en store sense cmp
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(cal) v(done) v(inp) v(inn) v(xcore.a2p) v(xcore.a2n)
 
-* bound the step, or trap lets it grow to the print step and the flash latches
-* codes that are not thermometer codes
-tran 244.140625n 1382u 0 100n
+* Bound the step at 50 ns. Unbounded, trap grows it to the print step and the
+* flash latches codes that are not thermometer codes; at 100 ns its ringing
+* still flipped latches between clock edges in 1 to 4 of 760 dc cycles at tt.
+tran 244.140625n 1400u 0 50n
 meas tran done_time   when v(done)=0.9 rise=1
 meas tran cal_time    when v(cal)=0.9 fall=1
 let done_late = done_time + 100n

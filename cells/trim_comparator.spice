@@ -28,8 +28,13 @@ xhold        held vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ over 1 pF at low ca
 * Park the stored gate and the bus at pb, not vss, while en is low. From vss the
 * first store climbs 0.5 V at ss_cold against a 2 us time constant and keeps an
 * error near 0.4% of Iu. pb costs no current and lies 0.15 to 0.4 V above the
-* working level, from where Iu pulls the gate down within a microsecond. Keep
-* every sel low while en is low, or that cell sinks its current from pb.
+* working level, from where Iu slews the gate down within a microsecond, but
+* the last part still settles on the copier's 2.9 us time constant at ss_cold,
+* so trim_sar holds the first store sixteen cycles. Keep every sel low while en
+* is low, or that cell sinks its current from pb.
+* Parking at the end of the search pours the held charge, about 0.4 pC, into
+* pb: the unit current rises half again for a cycle and ntrim recovers with a
+* 9-cycle time constant.
 xpark_held       held en pb vdd                 sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt to pass pb at ss_cold
 xpark_bus        cal_bus en pb vdd              sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt to pass pb at ss_cold
 

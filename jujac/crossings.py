@@ -10,6 +10,9 @@ from pathlib import Path
 CONFIG = Path("crossings/jujac_crossings.toml")
 TITLE  = "JUJAC crossing corners"
 
+CELLS          = 7
+BOUND_LIMIT    = 0.05
+
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
 ROW    = re.compile(r"^row (\w+), ([^:]+):\s*(.*)$")
 ORIGIN = re.compile(r"^Not a sign-off\. (\w+) of ")
@@ -142,6 +145,20 @@ def settings(corner, config=CONFIG):
     return f"--at vdd={corners[corner]['vdd']:g} --at temp={corners[corner]['temp']:g}"
 
 
+def step_bound_check(results):
+    """Largest mean-code difference, in % of full scale, of the half-bound dc run from the dc run at tt."""
+    found = {bench: parsed for bench, corner, parsed in results if corner == "tt"}
+    bounded, halved = found.get("dc"), found.get("dc_half_step")
+    if bounded is None or halved is None or not bounded["figures"] or not halved["figures"]:
+        return None
+    names = sorted(name for name in bounded["figures"] if name.startswith("mean_code_"))
+    if not names or any(name not in halved["figures"] for name in names):
+        raise CrossingsError("the dc runs at tt do not print the same mean codes")
+    differences = {name: abs(bounded["figures"][name][0] - halved["figures"][name][0]) / CELLS * 100
+                   for name in names}
+    return differences
+
+
 def corner_table(corners, names):
     lines = ["| Corner | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |",
              "|---|---|---|---|---|---|"]
@@ -174,8 +191,8 @@ def report(directory, runs, config=CONFIG):
 
     lines += ["", "## 2. Rows", "",
               "Each row that reads a figure of these benches is shown in the following table with "
-              "signoff's verdict at the crossing corner. Every figure comes from the schematic with "
-              "estimated wire loads.", "",
+              "signoff's verdict at the crossing corner. The unit array is its extracted layout and "
+              "every other block its schematic with estimated wire loads.", "",
               "| Row | Bench | Corner | Netlist | Figure | Limit | Status | Note |",
               "|---|---|---|---|---|---|---|---|"]
     for bench, corner, parsed in results:
@@ -192,7 +209,22 @@ def report(directory, runs, config=CONFIG):
             lines.append(f"| {name} | {bench} | {corner} | {netlist} | {value} | {limit_text(row)} "
                          f"| {status} | {scope_note(row, corner)} |")
 
-    lines += ["", "## 3. Runs", "",
+    differences = step_bound_check(results)
+    lines += ["", "## 3. Step bound", ""]
+    if differences is None:
+        lines += ["The dc bench at tt and its copy with the step bound halved have not both run, so the "
+                  "step bound is not checked here."]
+    else:
+        worst = max(differences, key=differences.get)
+        verdict = "within" if differences[worst] <= BOUND_LIMIT else "outside"
+        lines += [f"The dc bench at tt was run with its step bound and with half of it. Each mean code "
+                  f"of the second run differs from the first as in the following table, and the largest "
+                  f"difference ({differences[worst]:.3f}% of full scale, {worst}) is {verdict} "
+                  f"{BOUND_LIMIT}% of full scale.", "",
+                  "| Mean code | Difference (% of full scale) |", "|---|---|"]
+        lines += [f"| {name} | {value:.3f} |" for name, value in differences.items()]
+
+    lines += ["", "## 4. Runs", "",
               "Each run of signoff sim and every figure that it printed are listed in the following table.", "",
               "| Bench | Corner | Netlist | Outcome | Figures |",
               "|---|---|---|---|---|"]

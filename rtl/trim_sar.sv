@@ -8,8 +8,9 @@ module trim_sar #(
   parameter int PHASES       = 10,
   parameter int STORE_END    = 5,
   parameter int HOLD_PHASE   = 6,
-  parameter int SENSE_FIRST  = 7,
-  parameter int SENSE_LAST   = 8
+  parameter int SENSE_FIRST  = 6,
+  parameter int SENSE_LAST   = 8,
+  parameter int FIRST_STORE  = 10
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -44,6 +45,7 @@ module trim_sar #(
   // ----------------------------------------------------------------------------
 
   logic [3:0]            phase,      phase_next;
+  logic [4:0]            prime,      prime_next;
   logic [2:0]            cell_index, cell_index_next;
   logic [2:0]            bit_pos,    bit_pos_next;
   logic                  active,     active_next;
@@ -61,6 +63,7 @@ module trim_sar #(
 
   always_comb begin
     phase_next      = phase;
+    prime_next      = prime;
     cell_index_next = cell_index;
     bit_pos_next    = bit_pos;
     active_next     = active;
@@ -72,6 +75,10 @@ module trim_sar #(
       phase_next      = '0;
       cell_index_next = '0;
       bit_pos_next    = 3'(BITS - 1);
+    end else if (active && prime != '0) begin
+      // Hold the first store longer: it starts from pb, 0.4 V away at ss_cold,
+      // and the copier's 2.9 us time constant leaves 0.8% after six cycles
+      prime_next = prime - 5'd1;
     end else if (active) begin
       if (phase == 4'(LAST_PHASE)) begin
         phase_next = '0;
@@ -99,6 +106,7 @@ module trim_sar #(
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       phase      <= '0;
+      prime      <= 5'(FIRST_STORE);
       cell_index <= '0;
       bit_pos    <= 3'(BITS - 1);
       active     <= 1'b0;
@@ -106,6 +114,7 @@ module trim_sar #(
       code       <= mid_scale();
     end else begin
       phase      <= phase_next;
+      prime      <= prime_next;
       cell_index <= cell_index_next;
       bit_pos    <= bit_pos_next;
       active     <= active_next;
@@ -170,9 +179,10 @@ module trim_sar #(
     if (!reset_n) cal_q <= 1'b1;
     else          cal_q <= !finished;
 
+  // Open the latch with the bus swap, so one edge moves both
   assign trim  = code;
   assign store = store_q;
-  assign sense = sense_q;
+  assign sense = sense_q && test_bus;
   assign en    = active;
   assign cal   = cal_q;
   assign done  = finished;

@@ -42,6 +42,32 @@ unit   = "Hz"
 # Known answers
 # ------------------------------------------------------------------------------
 
+def dc_run(minus, plus):
+    figures = {"mean_code_minus_2ua": (minus, minus), "mean_code_plus_2ua": (plus, plus),
+               "code_error_pct": (0.1, 0.1)}
+    return {"figures": figures}
+
+
+def test_step_bound_difference_is_in_percent_of_seven_codes():
+    for order in (1, -1):
+        results = [("dc", "tt", dc_run(1.1094, 5.8828)),
+                   ("dc_half_step", "tt", dc_run(1.1094 + order * 0.0078, 5.8828 - order * 0.0035))]
+        differences = crossings.step_bound_check(results)
+        assert max(differences, key=differences.get) == "mean_code_minus_2ua"
+        assert differences["mean_code_minus_2ua"] == pytest.approx(0.0078 / 7 * 100)
+        assert differences["mean_code_plus_2ua"] == pytest.approx(0.0035 / 7 * 100)
+
+
+def test_step_bound_is_not_checked_without_both_runs():
+    assert crossings.step_bound_check([("dc", "tt", dc_run(1.1, 5.9))]) is None
+
+
+def test_step_bound_runs_that_print_other_codes_fail():
+    halved = {"figures": {"mean_code_plus_2ua": (5.9, 5.9)}}
+    with pytest.raises(crossings.CrossingsError):
+        crossings.step_bound_check([("dc", "tt", dc_run(1.1, 5.9)), ("dc_half_step", "tt", halved)])
+
+
 def test_known_log_gives_figures_rows_and_netlist():
     run = crossings.parse_log(LOG, "integ", "ss_cold")
     assert run["figures"]["servo_na"] == (-207.26, -207.26)

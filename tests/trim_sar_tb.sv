@@ -8,7 +8,7 @@ module trim_sar_tb;
 
   localparam int    CELLS        = 7;
   localparam int    BITS         = 5;
-  localparam int    CYCLES       = CELLS * BITS * 10;
+  localparam int    CYCLE_LIMIT  = 1000;  // far beyond any search length
   localparam real   PERIOD_NS    = 1953.125;
   localparam int    STEP         = 15;    // trim step in units of 0.01% of Iu
   localparam int    SETS         = 4;
@@ -176,7 +176,8 @@ module trim_sar_tb;
     decisions   = 0;
     checking    = 1'b1;
 
-    repeat (CYCLES + 8) @(posedge clk);
+    for (int n = 0; n < CYCLE_LIMIT && done !== 1'b1; n++) @(posedge clk);
+    repeat (8) @(posedge clk);
 
     if (decisions != CELLS * BITS) begin
       $display("error: set %0d saw %0d decisions", set, decisions);
