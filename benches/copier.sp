@@ -35,7 +35,7 @@ ren          en_drive     en   1k
 * ------------------------------------------------------------------------------
 * Decision sequence
 * ------------------------------------------------------------------------------
-* Decisions test cell 0 at codes 0, 17, 31, 15, 16, 16 and 16. Codes 0 and 31
+* Decisions test cell 0 at codes 0, 17, 31, 12, 16, 16 and 16. Codes 0 and 31
 * leave the bus far above and below its stored level for the next store. The
 * last two move the store fall and the bus swap by 2 ns against each other,
 * both ways.
@@ -71,10 +71,10 @@ vsel0      sel0_drive     vss pwl(
 + 110.3475u {vdd} 117.1800u {vdd} 117.1850u 0 129.8765u 0 129.8815u {vdd})
 
 vtrim0     trim0_drive    vss pwl(
-+ 0.0000u 0 19.5300u 0 19.5350u {vdd} 78.1200u {vdd} 78.1250u 0)
++ 0.0000u 0 19.5300u 0 19.5350u {vdd} 58.5900u {vdd} 58.5950u 0)
 
 vtrim1     trim1_drive    vss pwl(
-+ 0.0000u 0 39.0600u 0 39.0650u {vdd} 78.1200u {vdd} 78.1250u 0)
++ 0.0000u 0 39.0600u 0 39.0650u {vdd} 58.5900u {vdd} 58.5950u 0)
 
 vtrim2     trim2_drive    vss pwl(
 + 0.0000u 0 39.0600u 0 39.0650u {vdd} 78.1200u {vdd} 78.1250u 0)
@@ -109,11 +109,10 @@ vbus         array_bus    cal_bus 0
 xcmp vdd vss cal_bus en store sense clk cmp pb trim_comparator
 cload        cmp          vss  10f
 
-* Expect code 15 from the currents, not from the comparator. With nominal
-* devices and the bus held anywhere from 0.5 to 1.2 V, code 15 sinks 0.008%
-* and 0.014% less than the reference's code 16 at tt and ss_cold, and 0.004%
-* more at ff_hot, so its answer follows the corner, told apart by its supply.
-.csparam corner_supply = {vdd}
+* Test code 12, four steps below the reference's code 16. Code 15 sinks within
+* 0.015% of code 16 at every corner, because the series trim stacks carry more
+* than their share at the major carry, and code 14 (0.21% below at tt) lies
+* inside the copier's common offset, which every cell shares in calibration.
 
 .control
 save v(vdd) v(cmp) v(cal_bus) v(xcmp.amp_in) i(vbus) @m.xcmp.xcopier.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -147,8 +146,7 @@ meas tran bus_stored3 find v(cal_bus) at=70.3060u
 meas tran supply find v(vdd) at=1u
 
 let half = supply / 2
-let code15_larger = corner_supply gt 1.85
-let right = (cmp0 lt half) + (cmp1 gt half) + (cmp2 gt half) + ((cmp3 gt half) eq code15_larger)
+let right = (cmp0 lt half) + (cmp1 gt half) + (cmp2 gt half) + (cmp3 lt half)
 let sensitivity = abs(sensed1 - sensed3) / abs(cell1 - cell3)
 let shift_a = abs(sensed5 - sensed4) / sensitivity
 let shift_b = abs(sensed6 - sensed4) / sensitivity
@@ -165,6 +163,10 @@ echo "store_settle_pct = $&settle"
 echo "skew_shift_na = $&shift"
 echo "bus_start_away_v = $&away"
 echo "reference_na = $&reference"
+
+* CPU time of the analysis
+rusage time > rusage.txt
+source benches/cpu_time.sp
 .endc
 
 .end

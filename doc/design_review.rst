@@ -151,8 +151,149 @@ also without simulation. They are listed in the following table.
      - High
      - A decision now takes ten cycles: six of store, one of hold with the
        bus swap at its falling edge, two of sense and one to decide. The 35
-       decisions take 350 cycles (684 us) after a two-cycle synchroniser.
+       decisions take 350 cycles (684 us) after a two-cycle synchroniser,
+       and the first store is held ten cycles more (case 3.5), so done comes
+       at cycle 363.
      - copier bench prints store_settle_pct from a bus started 0.5 V away
        (schematic, signoff sim: at most 0.027% at the three corners). The
-       cosim bench prints done_cycle (353 at every corner). Neither bench is
-       read by a row, so the CI run does not run them.
+       cosim bench prints done_cycle (363 at tt after case 3.5). Neither
+       bench is read by a row, so the CI run does not run them. On the
+       extracted array the copier bench reads 0.048% at ss_cold, where its
+       bus carries 100 fF.
+
+3. Review of the first circuit
+------------------------------
+
+The first whole modulator was reviewed against its netlists, benches, open
+items and a rerun of its sign-off on a clean clone. The cases found, their
+fixes and the run that covers each are listed in the following table. Every
+figure is schematic with estimated wire loads unless it says extracted, and
+names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 3.1
+     - With trap integration and no bound on the step, ngspice let the step
+       grow to the 244 ns print step, and the flash latched codes that were
+       not thermometer codes (6 of 112 cycles at +2 uA at tt).
+     - High
+     - Every deck that runs the loop, a latch or the copier bounds its step
+       with tran's fourth argument (100 ns, 0.5 ns in the latch bench), and
+       each whole-modulator bench prints bubble_cycles, the non-thermometer
+       cycles in its windows, as a row of the project's own at 0.
+     - dc, ramp and startup benches, rows dc_thermometer, ramp_thermometer
+       and startup_thermometer. A 100 ns bound still left 1 to 4 such cycles in 760 of the dc
+       bench at tt, where trap's ringing flipped latches between clock
+       edges, so the whole-modulator decks bound the step at 50 ns: 0 such
+       cycles in the windows of the dc bench at tt and ff, 1.7 V, 70 C
+       (make crossings) and of the start-up bench at the three corners
+       (signoff sim, extracted array). CI_3_1
+   * - 3.2
+     - The misses of mean_code at ff_hot (1.34%) and full_scale_stability at
+       tt (1.03%) came from the unbounded step, not from the circuit.
+     - Medium
+     - The step bound of case 3.1.
+     - dc bench at the three corners, CI run of signoff run. CI_3_2
+   * - 3.3
+     - The start-up bench stopped with timestep too small at 90.2 us at
+       ss_cold. The dac_bridge of each control line drove its buffer's gate
+       straight from an ideal source.
+     - High
+     - Each control line is driven through 1 kOhm, as the clock is, and the
+       48 lines and the search's d_cosim instance are one include,
+       benches/trim_search.sp. The stop itself came from case 3.4: a probe
+       of the start-up deck to 90 us showed nb pumped to 34 V by the
+       reference while the bias stayed off, and the bias snapping on at
+       90.2 us.
+     - startup bench at the three corners. Start-up at tt, ss_cold and ff_hot:
+       0.11%, 0.11% and 0% of full scale, integ1 at 0.72, 1.52 and 0.40 mV
+       when done rises (signoff sim, extracted array).
+   * - 3.4
+     - bias_gen can stay off. With nbc at 0 and pbc at vdd no branch
+       conducts whatever pb does, and the start-up kick pulled only pb.
+     - High
+     - The kick also pulls pbc low while su is high (XMsu_pbc). The kick
+       leaves every node within 0.71 uV of a netlist without it, at six
+       corners. A scan of the operating point from 27 starting points found
+       one solution at each corner, so the 0.815 V read at ss was a slow
+       start, not a second state.
+     - bias bench (1 us and 1 ms supply ramps and .op, loaded) at every
+       corner, row bias_startup at 5 mV: 0.001 mV at tt and ss_cold, 0 at
+       ff_hot (signoff sim). The old cell read 21270 mV at ss_cold.
+   * - 3.5
+     - trim_residual missed in 3 of 8 samples at ss_cold (worst 0.466%), and
+       the search left sample 4 no better than before trim.
+     - High
+     - The first store starts with the held gate parked at
+       pb, 0.42 V above its working level at ss_cold, and the copier settles
+       on 2.9 us there, so six store cycles left the copier 0.61% to 0.79%
+       of Iu short in samples 3, 4 and 7 and the first decision went wrong.
+       The search now holds the first store sixteen cycles (FIRST_STORE in
+       trim_sar), which leaves 0.002%, and done comes at cycle 363.
+     - cal bench at the three corners and 8 samples, on the extracted array.
+       signoff sim at 8 samples: 0.047% to 0.081% at tt,
+       0.078% to 0.115% at ss_cold, 0.044% to 0.104% at ff_hot, no code at
+       0 or 31. CI_3_5
+   * - 3.6
+     - CI took 66 minutes and 480 core-minutes on a slower machine, and the
+       dc, ramp and startup runs hit their time-outs. No whole-modulator deck
+       saved only what it read.
+     - High
+     - Every deck saves only the vectors its measurement reads. The
+       whole-modulator decks use KLU, which solved a 60 us profile at tt
+       1.5 times faster than Sparse with the same timepoints. The cal bench starts from the powered operating point with
+       reset held (checked against ranges of ntrim, pb and the parked bus),
+       reads each cell over the last of three cycles, and clocks the logic
+       with a sine, since no analog block in it takes the clock; a cal run
+       fell from 376 to 555 s to 134 to 239 s of CPU. Device bypass and a
+       looser reltol were tried and dropped, because they moved the
+       full-scale windows by up to 4 codes in 128 and the cal readings by up
+       to 0.09%.
+     - .ci/run prints the CPU sum of the runs' own counts and its wall
+       time. CI_3_6
+   * - 3.7
+     - A failed .meas keeps its old value, so a cell whose reading failed in
+       the cal bench repeated the previous cell's current.
+     - Medium
+     - Every reading and timing of the cal bench starts at a
+       failing value and prints failed when its .meas fails, which fails the
+       residual and spread figures.
+     - cal bench.
+   * - 3.8
+     - The noise bench was believed to hold only six cells' noise, with
+       cell 3 dumping to vdd.
+     - Medium
+     - The deck already steered cell 3 to inp, so all seven cells are in and
+       the DC servo carries the odd cell's current. Its comment said
+       otherwise and is corrected, and the bench prints the servo current.
+     - noise and integ benches print servo_na: -208.8 nA at tt (half of Iu
+       in each inductor), noise 110.67 pA rms (signoff sim, schematic).
+   * - 3.9
+     - The latch's clock phases come from inverters one stage apart, so at
+       the falling edge the master's pass gate opens while the slave's is
+       still on.
+     - Medium
+     - None needed. A latch-bench case moves the data from 2 ns before to
+       2 ns after the falling edge's midpoint, both ways, and q holds.
+     - latch bench, row latch_falling_edge: held at tt, ss_cold and ff_hot,
+       largest disturbance of q 0.17, 0.18 and 0.22 mV (signoff sim).
+   * - 3.10
+     - The copier bench kept a stale expectation at code 15, stray run
+       output sat at the root, and five decks repeated the CPU-time block.
+     - Low
+     - The copier bench tests code 12, four steps below the
+       reference, because code 15 lies within 0.015% of code 16 at every
+       corner (the trim-step open item in signoff/pending) and code 14 lies
+       inside the copier's offset, which every cell shares in calibration. The stray file is removed, and the CPU-time block is
+       one sourced file, benches/cpu_time.sp.
+     - copier bench at the three corners. 4 of 4 decisions at tt, ss_cold
+       and ff_hot, store_settle_pct 0.012%, 0.048% and 0.015%,
+       skew_shift_na 0.049, 0.005 and 0.024 nA (signoff sim, extracted
+       array).

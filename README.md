@@ -2,7 +2,7 @@
 
 JUJAC is a current-input, second-order continuous-time delta-sigma modulator on SKY130 for a wrist-worn optical heart-rate chip. It digitises a differential photocurrent of up to 2 uA at a 512 kHz clock over a 2 kHz band, within 120 uW. Every signal in the loop is a current. Seven threshold detectors each switch one unit current through their latch, and those currents sum directly as the feedback DAC. At power-up a SystemVerilog successive-approximation search trims each unit current against a reference cell.
 
-Every analog block is a hand-written SPICE subcircuit of the kit's transistors and MIM capacitors, in `cells/`. The benches in `benches/` are plain ngspice decks. The trim search is `rtl/trim_sar.sv`, which runs inside ngspice through d_cosim and Verilator.
+Every analog block is a hand-written SPICE subcircuit of the kit's transistors and MIM capacitors, in `cells/`. The unit array is also drawn, in common centroid, by the Magic Tcl script `layout/unit_array.tcl`, and every bench simulates its extracted netlist. The benches in `benches/` are plain ngspice decks. The trim search is `rtl/trim_sar.sv`, which runs inside ngspice through d_cosim and Verilator.
 
 ## 1. Block diagram
 
@@ -33,7 +33,7 @@ The blocks are listed in the following table.
 | latch | cells/latch.spice | Static master-slave flip-flop with reset |
 | flash | cells/flash.spice | Seven references, detectors and latches, and the clock buffer |
 | unit_cell | cells/unit_cell.spice | 420 nA cascoded sink with 5-bit trim and steering |
-| unit_array | cells/unit_array.spice | Seven cells, reference cell and the array's own bias |
+| unit_array | cells/unit_array.spice, layout/unit_array.tcl | Seven cells, reference cell and the array's own bias, drawn in common centroid with dummies at the edges |
 | trim_comparator | cells/trim_comparator.spice | Current copier and decision latch |
 | control_buffer | cells/control_buffer.spice | Buffer from a logic line to an analog control input |
 | jujac_core | cells/jujac_core.spice | The whole modulator, with the trim ports brought out |
@@ -78,19 +78,29 @@ The whole-modulator runs take the CPU times below at tt, each on one core but wi
 
 ## 3. Use
 
-Two commands do all set-up and checks from a fresh clone. The first builds the co-simulation library and runs the whole modulator at typical, the second runs the tests.
+Two commands do all set-up and checks from a fresh clone. The first builds the co-simulation library, draws the unit array and runs the whole modulator at typical, the second runs the tests.
 
 ```
 make sim CORNER=tt
 make test
 ```
 
-`make sim` takes CORNER as tt, ss or ff and prints the mean code at each DC level and each window of the slow ramp. `make cal CORNER=ss SEED=3` runs the power-up calibration of two mismatch samples drawn from seed 3, with the array outputs held at 1 V, and prints every unit current before and after trim. `make signoff` runs the whole sign-off, which is what CI runs through `.ci/run`.
+The targets are listed in the following table.
+
+| Target | What it does |
+|---|---|
+| `make sim CORNER=tt` | Whole modulator at tt, ss or ff: mean code at each DC level and each window of the slow ramp |
+| `make cal CORNER=ss SEED=3` | Power-up calibration of two mismatch samples drawn from seed 3, outputs held at 1 V, every unit current before and after trim |
+| `make layout` | Draws the unit array in Magic, then signs it off: DRC in KLayout and Magic, netgen LVS, extraction and the extracted trim-step bench |
+| `make crossings` | Each block's shortest bench at the crossing corners, the dc bench at ff, 1.7 V, 70 C and with its step bound halved, and the table doc/crossings.md (about an hour of CPU, run with -j 2) |
+| `make signoff` | The whole sign-off of the modulator, as CI runs it |
+
+CI runs `.ci/run`, which builds everything, runs `make test`, draws the array and runs `signoff run` on each configuration in `signoff/`. It ends by printing the sum of the CPU seconds that every ngspice run reports of itself, and its own wall time.
 
 ## 4. Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with pytest, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. signoff judges the benches against the specification's limits in `signoff/jujac.limits.toml`, a copy of the locked file. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout, Python 3 with pytest, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. signoff judges the benches against the specification's limits in `signoff/jujac.limits.toml` and `signoff/unit_array.limits.toml`, copies of the locked files. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
 ## 5. Documents
 
-The design review and its fixes are in `doc/design_review.rst`, and each design failure met, with its cause and fix, is in `doc/failures.md`.
+The design review and its fixes are in `doc/design_review.rst`, each design failure met, with its cause and fix, is in `doc/failures.md`, and the crossing-corner runs are in `doc/crossings.md`.
