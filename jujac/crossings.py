@@ -191,8 +191,8 @@ def report(directory, runs, config=CONFIG):
 
     lines += ["", "## 2. Rows", "",
               "Each row that reads a figure of these benches is shown in the following table with "
-              "signoff's verdict at the crossing corner. The unit array is its extracted layout and "
-              "every other block its schematic with estimated wire loads.", "",
+              "signoff's verdict at the crossing corner. The Netlist column repeats signoff's own word "
+              "for the run, which speaks of the blocks that are not drawn.", "",
               "| Row | Bench | Corner | Netlist | Figure | Limit | Status | Note |",
               "|---|---|---|---|---|---|---|---|"]
     for bench, corner, parsed in results:

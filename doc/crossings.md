@@ -15,7 +15,7 @@ Each block's shortest bench runs once, outside CI, at the crossings of the speci
 
 ## 2. Rows
 
-Each row that reads a figure of these benches is shown in the following table with signoff's verdict at the crossing corner. Every figure comes from the schematic with estimated wire loads.
+Each row that reads a figure of these benches is shown in the following table with signoff's verdict at the crossing corner. The Netlist column repeats signoff's own word for the run, which speaks of the blocks that are not drawn.
 
 | Row | Bench | Corner | Netlist | Figure | Limit | Status | Note |
 |---|---|---|---|---|---|---|---|
@@ -47,14 +47,29 @@ Each row that reads a figure of these benches is shown in the following table wi
 | input_noise | noise | ff_hot_passives_high | schematic | 106.11 | at most 200 pA rms | met on the schematic | row held at tt alone |
 | power | power | ff_hot_passives_high | schematic | 55.722 | at most 120 uW | met on the schematic | row held at vdd 1.8, temp 27, this run at the corner's own |
 | power_stretch | power | ff_hot_passives_high | schematic | 55.722 | at most 60 uW | met on the schematic | row held at vdd 1.8, temp 27, this run at the corner's own |
-| mean_code | dc | ff_hot_low_supply |  |  | at most 1 % FS | not run |  |
-| full_scale_stability | dc | ff_hot_low_supply |  |  | at most 1 % FS | not run |  |
-| dc_thermometer | dc | ff_hot_low_supply |  |  | at most 0 | not run |  |
-| mean_code_half_step | dc_half_step | tt |  |  | at most 1 % FS | not run |  |
-| full_scale_stability_half_step | dc_half_step | tt |  |  | at most 1 % FS | not run |  |
-| dc_thermometer_half_step | dc_half_step | tt |  |  | at most 0 | not run |  |
+| mean_code | dc | ff_hot_low_supply | schematic | 0.047832 | at most 1 % FS | met on the schematic |  |
+| full_scale_stability | dc | ff_hot_low_supply | schematic | 0.085034 | at most 1 % FS | met on the schematic |  |
+| dc_thermometer | dc | ff_hot_low_supply | schematic | 0 | at most 0 | met on the schematic |  |
+| mean_code | dc | tt | schematic | 0.15944 | at most 1 % FS | met on the schematic |  |
+| full_scale_stability | dc | tt | schematic | 0.24979 | at most 1 % FS | met on the schematic |  |
+| dc_thermometer | dc | tt | schematic | 0 | at most 0 | met on the schematic |  |
+| mean_code_half_step | dc_half_step | tt | schematic | 0.15944 | at most 1 % FS | met on the schematic |  |
+| full_scale_stability_half_step | dc_half_step | tt | schematic | 0.24979 | at most 1 % FS | met on the schematic |  |
+| dc_thermometer_half_step | dc_half_step | tt | schematic | 0 | at most 0 | met on the schematic |  |
 
-## 3. Runs
+## 3. Step bound
+
+The dc bench at tt was run with its step bound and with half of it. Each mean code of the second run differs from the first as in the following table, and the largest difference (0.111% of full scale, mean_code_plus_1p5ua) is outside 0.05% of full scale.
+
+| Mean code | Difference (% of full scale) |
+|---|---|
+| mean_code_0ua | 0.000 |
+| mean_code_minus_1p5ua | 0.000 |
+| mean_code_minus_2ua | 0.000 |
+| mean_code_plus_1p5ua | 0.111 |
+| mean_code_plus_2ua | 0.000 |
+
+## 4. Runs
 
 Each run of signoff sim and every figure that it printed are listed in the following table.
 
@@ -84,5 +99,6 @@ Each run of signoff sim and every figure that it printed are listed in the follo
 | noise | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -210.71, input_noise_pa 106.11, cpu_seconds 3.1317 |
 | copier | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | cmp0 3.7507e-05, sensed0 0.83147, cmp1 1.9, sensed1 0.43699, cmp2 1.9, sensed2 -0.20846, cmp3 1.9, sensed3 0.51398, cmp4 1.9, sensed4 0.53063, cmp5 1.9, sensed5 0.52977, cmp6 1.9, sensed6 0.52704, cell1 -4.2355e-07, cell3 -4.22e-07, copier_end1 4.229e-07, reference_end1 -4.2281e-07, bus_left1 1.5386, bus_stored1 1.2065, copier_end3 4.2187e-07, reference_end3 -4.2184e-07, bus_left3 0.30935, bus_stored3 1.2075, supply 1.9, decisions_correct 4, store_settle_pct 0.0205, skew_shift_na 0.072336, bus_start_away_v 0.89818, reference_na 422.81 |
 | power | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | supply_avg 5.5722e-05, power_uw 55.722, cpu_seconds 153.03 |
-| dc | ff_hot_low_supply | | not run | |
-| dc_half_step | tt | | not run | |
+| dc | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | cpu_seconds 1069.6, mean_code_minus_2ua 1.1172, mean_code_minus_1p5ua 1.7109, mean_code_0ua 3.5, mean_code_plus_1p5ua 5.2891, mean_code_plus_2ua 5.875, code_error_pct 0.047832, full_scale_error_pct 0.085034, full_scale_codes_seen 3, recovery_cycles 0, bubble_cycles 0 |
+| dc | tt (temp=27.0 vdd=1.8) | schematic | ran | cpu_seconds 1092.2, mean_code_minus_2ua 1.1016, mean_code_minus_1p5ua 1.7031, mean_code_0ua 3.5, mean_code_plus_1p5ua 5.2891, mean_code_plus_2ua 5.8906, code_error_pct 0.15944, full_scale_error_pct 0.24979, full_scale_codes_seen 3, recovery_cycles 0, bubble_cycles 0 |
+| dc_half_step | tt (temp=27.0 vdd=1.8) | schematic | ran | cpu_seconds 1486.8, mean_code_minus_2ua 1.1016, mean_code_minus_1p5ua 1.7031, mean_code_0ua 3.5, mean_code_plus_1p5ua 5.2969, mean_code_plus_2ua 5.8906, code_error_pct 0.15944, full_scale_error_pct 0.24979, full_scale_codes_seen 3, recovery_cycles 0, bubble_cycles 0 |
