@@ -297,3 +297,25 @@ names the run that made it.
        and ff_hot, store_settle_pct 0.012%, 0.048% and 0.015%,
        skew_shift_na 0.049, 0.005 and 0.024 nA (signoff sim, extracted
        array).
+   * - 3.11
+     - On the drawn array the loop's unit current lies 0.5%, 1.4% and 2.4%
+       below its static value at tt, ss_cold and ff_hot, and the mean code
+       at ff_hot read 1.05% of full scale off at +1.5 uA.
+     - High
+     - The array diode fingers narrowed from 4.795 to 4.73 um, which puts a
+       cell at code 16 at 424.0, 421.0 and 427.7 nA static at tt, ss_cold
+       and ff_hot (trim-step bench, extracted array).
+     - dc bench: mean_code 0.29%, 0.06% and 0.94% at tt, ss_cold and
+       ff_hot (signoff sim, extracted array). CI_3_11
+   * - 3.12
+     - The crossings of the specification's ranges had not been run.
+     - Medium
+     - make crossings runs each block's shortest bench at ss, 1.7 V, 0 C,
+       at ff, 1.7 V, 70 C, and with the passives against the transistors,
+       and the dc bench at ff, 1.7 V, 70 C and with its step bound halved.
+     - doc/crossings.md. Every row read there is met at every crossing.
+       The step-bound check is not: halving the bound moved the +1.5 uA
+       window at tt by one code in 128 (0.11% of full scale against
+       0.05%), which a 128-cycle window cannot resolve, and it stands in
+       signoff/pending. The block runs were made before the array was
+       drawn and the dc runs before its diode was re-centred (case 3.11).

@@ -54,6 +54,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Readings right after done up to 2.3% high | Parking the held gate at done pours about 0.4 pC into pb, so the unit current rises by half for a cycle and ntrim recovers over about 9 cycles | The cal bench reads 20 cycles after done. The same kick reaches the start of conversion in the chip (open, section 7) |
 | Residuals of 0.438% and 0.434% at tt on the extracted array with one-cycle readings | The first cell of each set reads up to 0.5% low in its first cycle on the extracted array, which settles slower than the schematic | Each cell is read over the last of three cycles (0.06% and 0.08%) |
 | Copier bench decided 3 of 4 at tt and ss_cold | Code 15 sinks within 0.015% of the reference's code 16 at every corner, below the copier's resolution. Code 14, tried next, still read larger at tt and ff_hot, inside the copier's offset that every cell shares in calibration | The bench tests code 12: 4 of 4 at the three corners (signoff sim, extracted array) |
+| Mean code 1.05% of full scale off at ff_hot, the +1.5 uA window reading 5.359 against 5.286 (dc bench on the extracted array, signoff sim) | In the loop the unit current is 0.5%, 1.4% and 2.4% below its static value at tt, ss_cold and ff_hot, so the loop's gain was high at the slow and fast corners. Runs that differed only numerically (schematic, 100 ns bound) read the same window 5.313 to 5.328, so about 3 codes in 128 of the miss were the window's own spread | The array diode fingers narrowed from 4.795 to 4.73 um, which raises the static current at code 16 to 424.0, 421.0 and 427.7 nA at tt, ss_cold and ff_hot (trim-step bench, extracted array). The dc bench then read 0.29%, 0.06% and 0.94% (signoff sim, extracted array) |
 
 ## 5. Benches
 
@@ -89,3 +90,4 @@ These are still open and stand in signoff/pending, except the hand-over kick and
 | Hand-over kick on pb | Parking the held gate at done pours about 0.4 pC into pb, so the unit current rises by half for a cycle and ntrim recovers over about 9 cycles, at the start of conversion. The first window after calibration still reads within 0.11% of full scale at every corner | Park the held gate through a resistor, or from a node of its own |
 | Couplings in the drawn array | Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells, and the coupling between the trim0, trim4 and mid nodes ranges from 4 to 18 fF from cell to cell. A steering edge disturbs a cell's current for more than one cycle | Shield the cal bus from cell 0 and even out the trim wiring |
 | Store settling of 0.048% at ss_cold on the extracted array | The copier bench's store from a bus left 0.41 V away settles to 0.017% on the schematic but 0.048% with the extracted bus's 100 fF, against the 0.03% that review case 2.2 allows. The trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
+| The +1.5 uA window at ff_hot reads high | In four runs at ff_hot, before and after the diode change, the window read 0.027 to 0.074 code above ideal while the 0 uA window read 0.008 to 0.047 code low. The mean-code row is met with 0.94% against 1% | Read the integrator states at the window edges at ff_hot and find whether the integrators' leak or a detector threshold holds the state away from zero |
