@@ -194,13 +194,19 @@ names the run that made it.
        edges, so the whole-modulator decks bound the step at 50 ns: 0 such
        cycles in the windows of the dc bench at tt and ff, 1.7 V, 70 C
        (make crossings) and of the start-up bench at the three corners
-       (signoff sim, extracted array). CI_3_1
+       (signoff sim, extracted array). One run at ff_hot on the array's
+       schematic still held 2 in its windows at 50 ns, so the bound lowers
+       the rate of these numerical flips rather than ending them, and the
+       rows stay to show any that return. The CI run of .ci/run on a clean clone reads 0 in all three rows at every corner.
    * - 3.2
      - The misses of mean_code at ff_hot (1.34%) and full_scale_stability at
        tt (1.03%) came from the unbounded step, not from the circuit.
      - Medium
      - The step bound of case 3.1.
-     - dc bench at the three corners, CI run of signoff run. CI_3_2
+     - dc bench at the three corners, CI run of signoff run. CI run of .ci/run on a clean clone, extracted array,
+       after the re-centring of case 3.11: mean_code 0.29%, 0.06% and
+       0.94%, full_scale_stability 0.31%, 0.09% and 0.25% at tt, ss_cold
+       and ff_hot.
    * - 3.3
      - The start-up bench stopped with timestep too small at 90.2 us at
        ss_cold. The dac_bridge of each control line drove its buffer's gate
@@ -212,9 +218,10 @@ names the run that made it.
        of the start-up deck to 90 us showed nb pumped to 34 V by the
        reference while the bias stayed off, and the bias snapping on at
        90.2 us.
-     - startup bench at the three corners. Start-up at tt, ss_cold and ff_hot:
-       0.11%, 0.11% and 0% of full scale, integ1 at 0.72, 1.52 and 0.40 mV
-       when done rises (signoff sim, extracted array).
+     - startup bench at the three corners. CI run of .ci/run on a clean
+       clone, extracted array: 0%, 0% and 0.11% of full scale at tt,
+       ss_cold and ff_hot, integ1 at 0.73, 1.53 and 0.40 mV when done
+       rises.
    * - 3.4
      - bias_gen can stay off. With nbc at 0 and pbc at vdd no branch
        conducts whatever pb does, and the start-up kick pulled only pb.
@@ -240,7 +247,8 @@ names the run that made it.
      - cal bench at the three corners and 8 samples, on the extracted array.
        signoff sim at 8 samples: 0.047% to 0.081% at tt,
        0.078% to 0.115% at ss_cold, 0.044% to 0.104% at ff_hot, no code at
-       0 or 31. CI_3_5
+       0 or 31. The CI run of .ci/run on a clean clone reads at most
+       0.130% (ss_cold sample 7), with 0.16% to 0.53% before trim.
    * - 3.6
      - CI took 66 minutes and 480 core-minutes on a slower machine, and the
        dc, ramp and startup runs hit their time-outs. No whole-modulator deck
@@ -257,7 +265,10 @@ names the run that made it.
        full-scale windows by up to 4 codes in 128 and the cal readings by up
        to 0.09%.
      - .ci/run prints the CPU sum of the runs' own counts and its wall
-       time. CI_3_6
+       time. The CI run of .ci/run on a clean clone took 223
+       core-minutes of ngspice CPU over 50 runs and 32 minutes on eight
+       cores, against 120 core-minutes and 30 minutes, so the budget stands
+       unmet in signoff/pending.
    * - 3.7
      - A failed .meas keeps its old value, so a cell whose reading failed in
        the cal bench repeated the previous cell's current.
@@ -283,7 +294,7 @@ names the run that made it.
      - None needed. A latch-bench case moves the data from 2 ns before to
        2 ns after the falling edge's midpoint, both ways, and q holds.
      - latch bench, row latch_falling_edge: held at tt, ss_cold and ff_hot,
-       largest disturbance of q 0.17, 0.18 and 0.22 mV (signoff sim).
+       largest disturbance of q 0.17, 0.22 and 0.18 mV (signoff sim).
    * - 3.10
      - The copier bench kept a stale expectation at code 15, stray run
        output sat at the root, and five decks repeated the CPU-time block.
@@ -306,7 +317,7 @@ names the run that made it.
        cell at code 16 at 424.0, 421.0 and 427.7 nA static at tt, ss_cold
        and ff_hot (trim-step bench, extracted array).
      - dc bench: mean_code 0.29%, 0.06% and 0.94% at tt, ss_cold and
-       ff_hot (signoff sim, extracted array). CI_3_11
+       ff_hot (signoff sim, extracted array). The CI run of .ci/run on a clean clone gives the same figures.
    * - 3.12
      - The crossings of the specification's ranges had not been run.
      - Medium

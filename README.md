@@ -41,23 +41,23 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-Every figure below comes from the schematic with estimated wire loads, since no layout is drawn yet. The table condenses spec/table.md of the run of `signoff run signoff/jujac.toml` by `.ci/run` on this revision, and gives the worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. No figure comes from a model or an extracted layout.
+The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of this revision, which ran `signoff run` on both configurations. It gives the worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Every bench simulates the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. No figure comes from a model.
 
 The rows and their worst figures are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Power of modulator and bias at 1.8 V and 27 C | at most 120 | 49.98 | uW | ff_hot | met, schematic |
-| Power, stretch limit | at most 60 | 49.98 | uW | ff_hot | met, schematic |
-| 128-cycle mean code at -1.5, 0 and +1.5 uA, mid-scale trim | at most 1 | 1.34 | % FS | ff_hot | missed, schematic (tt 0.38, ss_cold 0.83) |
-| 128-cycle mean code at -2 and +2 uA | at most 1 | 1.03 | % FS | tt | missed, schematic (ss_cold and ff_hot 0.70) |
-| First window after supply ramp, reset and calibration | at most 1 | 0.11 | % FS | ff_hot | met at tt and ff_hot, not measured at ss_cold |
-| Each 128-cycle window of a slow ramp, typical | at most 1 | 0.56 | % FS | tt | met, schematic |
-| Leak pole of each integrator | 0 to 1600 | 44 to 144 | Hz | all corners | met, schematic |
-| Unit current error from the cells' mean after trim, 8 samples | at most 0.3 | 0.47 | % | ss_cold sample 4 | missed in 3 of 24 samples, schematic |
-| Unit current error from the cells' mean before trim, 8 samples | reported | 0.27 to 0.92 | % | all corners | measured, schematic |
-| Latch decision 250 ns after a 50 nA overdrive step | at least 1 | 1 | | all corners | met, schematic |
-| Input-referred noise from 1 Hz to 2 kHz, estimate from .noise | at most 200 | 110.7 | pA rms | tt | met, schematic |
+| Power of modulator and bias at 1.8 V and 27 C | at most 120 | 50.43 | uW | ff | met (tt 48.95, ss 48.37) |
+| Power, stretch limit | at most 60 | 50.43 | uW | ff | met |
+| 128-cycle mean code at -1.5, 0 and +1.5 uA, mid-scale trim | at most 1 | 0.94 | % FS | ff_hot | met (tt 0.29, ss_cold 0.06) |
+| 128-cycle mean code at -2 and +2 uA | at most 1 | 0.31 | % FS | tt | met (ss_cold 0.09, ff_hot 0.25) |
+| First window after supply ramp, reset and calibration | at most 1 | 0.11 | % FS | ff_hot | met (tt and ss_cold 0) |
+| Each 128-cycle window of a slow ramp, typical | at most 1 | 0.33 | % FS | tt | met |
+| Leak pole of each integrator | 0 to 1600 | 44.6 to 143.3 | Hz | all corners | met |
+| Unit current error from the cells' mean after trim, 8 samples | at most 0.3 | 0.130 | % | ss_cold sample 7 | met in all 24 samples |
+| Unit current error from the cells' mean before trim, 8 samples | reported | 0.16 to 0.53 | % | all corners | measured |
+| Latch decision 250 ns after a 50 nA overdrive step | at least 1 | 1 | | all corners | met (crossing 67 to 112 ns) |
+| Input-referred noise from 1 Hz to 2 kHz, estimate from .noise | at most 200 | 112.1 | pA rms | tt | met |
 | Peak SNDR after calibration | at least 66 | | dB | | not built (model) |
 | SFDR after calibration, stretch | at least 78 | | dB | | not built (model) |
 | Model mean code against transistors | at most 0.5 | | % FS | | not built (model) |
@@ -65,16 +65,30 @@ The rows and their worst figures are listed in the following table.
 | Outputs unknown after reset | at most 0 | 0 | | Icarus | met |
 | Setup and hold slack, route violations of the logic | at least 0, at most 0 | | | | not built (flow) |
 
-A figure that misses its limit, and every part that is not built yet, stands in `signoff/pending` with its reason. The model, its agreement with the transistors, the logic flow, the drawn unit array and two of the four planted faults are not built yet.
+The project's own rows are listed in the following table.
 
-The whole-modulator runs take the CPU times below at tt, each on one core but with the other runs of the same CI run beside it, read from ngspice's own count. The plan budgets 12 minutes a run, which the dc and startup benches exceed.
+| Row | Limit | Worst | Unit | Status |
+|---|---|---|---|---|
+| Non-thermometer cycles in the dc, ramp and first start-up windows | at most 0 | 0 | | met at every corner |
+| Latch holds while its data moves within 2 ns of the falling clock edge | at least 1 | 1 | | met at every corner (q moves at most 0.22 mV) |
+| Bias start-up disagreement between .op and 1 us and 1 ms supply ramps | at most 5 | 0.001 | mV | met at every corner |
+| Every trim bit's step of every switchable cell, one LSB, extracted array | 0.1 to 0.2 | 0.113 to 0.165 | % of Iu | met at every corner, with zero DRC errors and an LVS match |
 
-| Bench | Cycles | CPU at tt |
-|---|---|---|
-| dc | 760 | 909 s |
-| ramp | 544 | 667 s |
-| power | 128 | 125 s |
-| startup | 708 | 1783 s |
+The planted faults are all caught: the detector follower at its first short length (latch decision), the comparator read with the wrong polarity (logic bench), and a trim wire on the wrong bit in the layout (LVS). A figure that misses its limit, and every part that is not built yet, stands in `signoff/pending` with its reason. The model, its agreement with the transistors, the logic flow and the planted fault that must move a model figure are not built yet.
+
+The CI run took 223 core-minutes of ngspice CPU over 50 runs and 32 minutes of wall time on eight cores, against a budget of 120 core-minutes and 30 minutes, which stands unmet in `signoff/pending`. The CPU of each bench, summed over its runs and read from ngspice's own count with the other runs of the same CI run beside it, is listed in the following table.
+
+| Bench | Runs | Cycles a run | CPU, sum | CPU, slowest run |
+|---|---|---|---|---|
+| startup | 3 | 717 | 5284 s | 1822 s |
+| cal | 24 | 427 | 4326 s | 275 s |
+| dc | 3 | 760 | 2469 s | 866 s |
+| ramp | 1 | 544 | 652 s | 652 s |
+| power | 3 | 128 | 390 s | 154 s |
+| latch, integ, noise, bias | 10 | | 121 s | 35 s |
+| fault reruns and the array's trim-step bench | 9 | | 163 s | |
+
+The crossing-corner runs of `make crossings` are in `doc/crossings.md`. Every row read there is met at every crossing. Its block runs were made before the array was drawn, and its dc runs before the array diode was re-centred.
 
 ## 3. Use
 

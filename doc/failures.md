@@ -21,7 +21,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Crossing of 1333 ns at ff_hot | The low-Vt sink follower at l=0.35 leaked 34 nA with its gate above the input, which stalled the gate node | Follower length 1 um |
 | Latch lost data at ff, 1.7 V | The slave keeper fought the master during the short overlap of the clock phases and flipped the master | Both keepers weak (l=1) |
 | Flash transient stopped with timestep too small | Step of y from 0 to -0.9 uA under trapezoidal integration in a scratch deck | Ran with gear integration in the scratch deck. The root cause was not found |
-| Codes that were not thermometer codes in 1 to 4 of 760 cycles of the dc bench at tt, with the step bounded at 100 ns | Trap's ringing at 100 ns steps flipped latches between clock edges. In a probe of the dc deck at tt, q0, q2 and q3 flipped together 839 ns after a rising edge with the clock steady, right after three 100 ns steps, and q then alternated by 10 mV from step to step | The whole-modulator decks bound the step at 50 ns: no such cycle in the windows of the dc bench at tt (signoff sim, 823 s of CPU against 650 s at 100 ns). Gear at 100 ns was tried first and still gave one (949 s) |
+| Codes that were not thermometer codes in 1 to 4 of 760 cycles of the dc bench at tt, with the step bounded at 100 ns | Trap's ringing at 100 ns steps flipped latches between clock edges. In a probe of the dc deck at tt, q0, q2 and q3 flipped together 839 ns after a rising edge with the clock steady, right after three 100 ns steps, and q then alternated by 10 mV from step to step | The whole-modulator decks bound the step at 50 ns: no such cycle in the windows of the dc bench at tt (signoff sim, 823 s of CPU against 650 s at 100 ns). Gear at 100 ns was tried first and still gave one (949 s). A dc run at ff_hot on the array's schematic still held 2 at 50 ns, so the rows of the project's own stay to show any that return |
 
 ## 3. Calibration logic
 
@@ -66,7 +66,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Start-up window ran past the end of the record at ss_cold (cycles 585 to 713 of 708) | The first store of the search was held longer, which moved done ten cycles later | The deck runs to 1400 us |
 | The noise bench's comment said cell 3 dumped to vdd | The comment was left from an earlier steering pattern; the deck steers cell 3 to inp | Comment corrected, and the bench prints the servo current (-208.6 nA at tt) |
 | The cal bench's 24 runs took 376 to 555 s of CPU each at ss_cold | A supply ramp and 222 cycles waited for ntrim, each cell was read over three cycles, and the pulse clock put four breakpoints in every cycle | The bench starts from the powered operating point with reset held, checked against ranges of ntrim, pb and the parked bus, and the logic's clock is a sine, since no analog block of that bench takes the clock: 134 to 239 s |
-| A whole sign-off of about 250 core-minutes | The three start-up runs take 34 to 35 minutes of CPU each, of which 205 cycles wait in reset for ntrim, and each cycle in reset or calibration takes about 97 timepoints against 71 in conversion | Open (section 7) |
+| A whole sign-off of 223 core-minutes | The three start-up runs take 1711 to 1822 s of CPU each, of which 205 cycles wait in reset for ntrim, and each cycle in reset or calibration takes about 97 timepoints against 71 in conversion | Open (section 7) |
 
 ## 6. Unit array layout
 
@@ -85,9 +85,10 @@ These are still open and stand in signoff/pending, except the hand-over kick and
 
 | Failure | What is known | Next step |
 |---|---|---|
-| CI over its budget of 120 core-minutes and 30 minutes | Attempts, each measured with eight runs side by side: saving only the vectors each measurement reads; KLU in the transient decks (60 us profile at tt, 71 s to 48 s); device bypass (dropped, section 5); reltol of 2e-3 with KLU (40 s, dropped: alone it moved three of the five dc windows at tt by one code in 128); the cal bench from the operating point with a sine clock for the logic (376 to 555 s down to 134 to 239 s). The three start-up runs at about 2100 s each remain the largest part | Make ntrim settle within tens of microseconds after power-up, so that the reset hold and the start-up bench lose about 200 cycles, and find why a cycle in reset takes 97 timepoints |
+| CI over its budget of 120 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone took 223 core-minutes of ngspice CPU and 32 minutes on eight cores, 88 core-minutes of it in the three start-up runs and 72 in the 24 cal runs. Attempts, each measured with eight runs side by side: saving only the vectors each measurement reads; KLU in the transient decks (60 us profile at tt, 71 s to 48 s); device bypass (dropped, section 5); reltol of 2e-3 with KLU (40 s, dropped: alone it moved three of the five dc windows at tt by one code in 128); the cal bench from the operating point with a sine clock for the logic (376 to 555 s down to 134 to 239 s). The three start-up runs at about 2100 s each remain the largest part | Make ntrim settle within tens of microseconds after power-up, so that the reset hold and the start-up bench lose about 200 cycles, and find why a cycle in reset takes 97 timepoints |
 | Trim steps at the major carries of 0.007% of Iu at tt, 0.014% at ss_cold and below zero at ff_hot | The series trim stacks carry more than 1/N of a unit, so the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 against 1, 2, 4, 8 and 16, and the trim range at tt is 3.95% against 4.65%. The trim residual still meets its row (worst 0.115%, section 4), and the array's trim-step row, which takes each bit's step as one LSB, reads 0.11% to 0.17% | Size the stacks so that each bit carries its binary share, then redraw the array |
 | Hand-over kick on pb | Parking the held gate at done pours about 0.4 pC into pb, so the unit current rises by half for a cycle and ntrim recovers over about 9 cycles, at the start of conversion. The first window after calibration still reads within 0.11% of full scale at every corner | Park the held gate through a resistor, or from a node of its own |
 | Couplings in the drawn array | Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells, and the coupling between the trim0, trim4 and mid nodes ranges from 4 to 18 fF from cell to cell. A steering edge disturbs a cell's current for more than one cycle | Shield the cal bus from cell 0 and even out the trim wiring |
 | Store settling of 0.048% at ss_cold on the extracted array | The copier bench's store from a bus left 0.41 V away settles to 0.017% on the schematic but 0.048% with the extracted bus's 100 fF, against the 0.03% that review case 2.2 allows. The trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
 | The +1.5 uA window at ff_hot reads high | In four runs at ff_hot, before and after the diode change, the window read 0.027 to 0.074 code above ideal while the 0 uA window read 0.008 to 0.047 code low. The mean-code row is met with 0.94% against 1% | Read the integrator states at the window edges at ff_hot and find whether the integrators' leak or a detector threshold holds the state away from zero |
+| Latch flips between clock edges at a 50 ns step bound | Trap's ringing at large steps flips flash latches in about 0.3% of cycles at 100 ns; at 50 ns none appeared in the CI run's windows, but a dc run at ff_hot on the array's schematic held 2 | Find whether a trtol or a step bound of 25 ns ends them within the CPU budget |
