@@ -39,6 +39,10 @@ The blocks are listed in the following table.
 | jujac_core | cells/jujac_core.spice | The whole modulator, with the trim ports brought out |
 | trim_sar | rtl/trim_sar.sv | Successive-approximation trim search |
 
+The drawn unit array is shown below (549 by 434 um). Each row holds one half of cell r, the switches of cell r and the other half of cell 7-r, so every cell's halves are point-symmetric about the centre, with dummy rows above and below and the array diode, cascode and trim bias in the two rows at the bottom.
+
+![Unit array layout](doc/unit_array_layout.png)
+
 ## 2. Results
 
 The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of this revision, which ran `signoff run` on both configurations. It gives the worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Every bench simulates the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. No figure comes from a model.
