@@ -45,7 +45,7 @@ The drawn unit array is shown below (549 by 434 um). Each row holds one half of 
 
 ## 2. Results
 
-The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of this revision, which ran `signoff run` on both configurations. It gives the worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Every bench simulates the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. No figure comes from a model.
+The table below condenses spec/table.md of the CI runs of `.ci/run` on clean clones of this revision's sources, which ran `signoff run` on both configurations. Two such runs gave identical tables; the first ended SIGNOFF FAIL on a pending row for the stretch row sfdr_stretch, which gates nothing, and the second, without that row, SIGNOFF OPEN. It gives the worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Every bench simulates the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. No figure comes from a model.
 
 The rows and their worst figures are listed in the following table.
 
@@ -80,7 +80,7 @@ The project's own rows are listed in the following table.
 
 The planted faults are all caught: the detector follower at its first short length (latch decision), the comparator read with the wrong polarity (logic bench), and a trim wire on the wrong bit in the layout (LVS). A figure that misses its limit, and every part that is not built yet, stands in `signoff/pending` with its reason. The model, its agreement with the transistors, the logic flow and the planted fault that must move a model figure are not built yet.
 
-The CI run took 223 core-minutes of ngspice CPU over 50 runs and 32 minutes of wall time on eight cores, against a budget of 120 core-minutes and 30 minutes, which stands unmet in `signoff/pending`. The CPU of each bench, summed over its runs and read from ngspice's own count with the other runs of the same CI run beside it, is listed in the following table.
+The first CI run took 223 core-minutes of ngspice CPU over 50 runs and 32 minutes of wall time on eight cores, and the second 218 and 31, against a budget of 120 core-minutes and 30 minutes, which stands unmet in `signoff/pending`. The CPU of each bench in the first run, summed over its runs and read from ngspice's own count with the other runs of the same CI run beside it, is listed in the following table.
 
 | Bench | Runs | Cycles a run | CPU, sum | CPU, slowest run |
 |---|---|---|---|---|
