@@ -24,9 +24,9 @@ SEED        ?= 1
 CORNER_NAME := $(or $(filter tt ss_cold ff_hot,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot))
 PYTHON      ?= python3
 
-.PHONY: all corner-name cosim logic logic-figures sim cal test signoff clean
+.PHONY: all corner-name cosim logic logic-figures sim cal model agree test signoff clean
 
-all: cosim logic
+all: cosim logic model-build
 
 # ------------------------------------------------------------------------------
 # Modulator runs
@@ -41,6 +41,14 @@ sim: corner-name cosim layout-draw
 cal: corner-name cosim layout-draw
 	signoff sim $(CONFIG) cal --corner $(CORNER_NAME) --samples 2 --seed $(SEED) -j 2 --out $(BUILD)/cal/$(CORNER_NAME)_$(SEED)
 
+# Block runs of the corner's three mismatch samples, the fit and the model's
+# spectra, about four CPU minutes
+model: corner-name model-build layout-draw
+	signoff sim $(CONFIG) model --corner $(CORNER_NAME) -j 3 --out $(BUILD)/model_runs/$(CORNER_NAME)
+
+agree: corner-name model-build layout-draw
+	signoff sim $(CONFIG) agree --corner $(CORNER_NAME) --out $(BUILD)/agree/$(CORNER_NAME)
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -48,7 +56,7 @@ cal: corner-name cosim layout-draw
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout-draw
+signoff: cosim model-build layout-draw
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -83,10 +91,37 @@ logic: logic-figures
 logic-figures: $(LOGIC_DIR)/trim_sar_tb.log
 	@grep -E '^(failures|unknown_outputs) = ' $<
 
-$(LOGIC_DIR)/trim_sar_tb.log: $(TRIM_RTL) $(LOGIC_TB)
+LOGIC_WEIGHTS := $(ROOT)/tests/cases/trim_weights.txt
+
+$(LOGIC_DIR)/trim_sar_tb.log: $(TRIM_RTL) $(LOGIC_TB) $(LOGIC_WEIGHTS)
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) -o $(LOGIC_DIR)/trim_sar_tb.vvp $(TRIM_RTL) $(LOGIC_TB)
-	$(VVP) $(LOGIC_DIR)/trim_sar_tb.vvp > $@.part
+	$(VVP) $(LOGIC_DIR)/trim_sar_tb.vvp +weights=$(LOGIC_WEIGHTS) > $@.part
+	mv $@.part $@
+
+# ------------------------------------------------------------------------------
+# Logic flow
+# ------------------------------------------------------------------------------
+# The kit's ORFS flow routes the trim search in build/flow, then OpenSTA times
+# it at the slow and the fast corner, one a session. About 3 CPU minutes.
+
+FLOW_DIR     := $(BUILD)/flow
+FLOW_LOG     := $(FLOW_DIR)/flow.log
+FLOW_SOURCES := $(TRIM_RTL) $(addprefix $(ROOT)/flow/,config.mk constraint.sdc sta.tcl run_flow.sh)
+
+.PHONY: flow flow-figures
+
+flow: flow-figures
+	@awk '/^(setup|hold)_slack_ns = / && !($$3 >= 0) { bad = 1 } \
+	      /^route_violations = / && $$3 != 0 { bad = 1 } END { exit bad }' $(FLOW_LOG)
+
+flow-figures: $(FLOW_LOG)
+	@grep -E '^(setup_slack_ns|hold_slack_ns|route_violations) = ' $<
+
+# A failed flow prints its figures as failed and leaves no log
+$(FLOW_LOG): $(FLOW_SOURCES)
+	mkdir -p $(FLOW_DIR)
+	$(ROOT)/flow/run_flow.sh $(FLOW_DIR) > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
 	mv $@.part $@
 
 # ------------------------------------------------------------------------------
@@ -118,11 +153,73 @@ layout-png: layout-draw
 	$(KLAYOUT_PY) layout/unit_array_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)
 
 # ------------------------------------------------------------------------------
+# Model build
+# ------------------------------------------------------------------------------
+# Verilator builds the model that the tests and benches run. Icarus only
+# compiles it, which keeps the source plain SystemVerilog.
+
+MODEL_DIR     := $(BUILD)/model
+MODEL_BINARY  := $(MODEL_DIR)/jujac_model
+MODEL_ICARUS  := $(MODEL_DIR)/jujac_model.vvp
+MODEL_SOURCES := $(TRIM_RTL) $(ROOT)/model/jujac_model.sv $(ROOT)/model/model_bench.sv
+MODEL_MAIN    := $(ROOT)/model/model_main.cpp
+MODEL_FLAGS   := --cc --exe --build --build-jobs 2 --timing --no-sched-zero-delay -O3 \
+                 --timescale 1ns/1fs -Wno-DECLFILENAME -CFLAGS -O2 -CFLAGS -DVL_USER_FINISH
+
+.PHONY: model-build model-clean
+
+model-build: $(MODEL_BINARY) $(MODEL_ICARUS)
+
+$(MODEL_BINARY): $(MODEL_SOURCES) $(MODEL_MAIN)
+	mkdir -p $(@D)
+	verilator $(MODEL_FLAGS) --Mdir $(MODEL_DIR)/verilator --top-module model_bench \
+	    -o $@ $^ > $(MODEL_DIR)/verilator.log 2>&1 || { cat $(MODEL_DIR)/verilator.log; exit 1; }
+
+$(MODEL_ICARUS): $(MODEL_SOURCES)
+	mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+model-clean:
+	rm -rf $(MODEL_DIR)
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# The datasheet and its plots read one sign-off run, named by RUN_NAME in the
+# text and in every title. Each plot fails alone when the run lacks its bench,
+# so make -k plots draws what the run holds.
+
+DATASHEET_RUN    ?= $(BUILD)/signoff/jujac
+DATASHEET_CONFIG ?= $(CONFIG)
+DATASHEET_VALUES ?= $(DATASHEET_RUN)/spec/values.csv
+DOC_DIR          ?= $(ROOT)/doc
+RUN_NAME         ?= signoff run of signoff/jujac.toml
+MODEL_FREQUENCY  ?=
+
+.PHONY: datasheet plots plot-spectrum plot-mean-code plot-unit-currents
+
+datasheet:
+	cd $(ROOT) && $(PYTHON) -m jujac.datasheet $(DATASHEET_VALUES) --run "$(RUN_NAME)" --config $(DATASHEET_CONFIG) \
+	    --plots $(DOC_DIR) --output $(DOC_DIR)/datasheet.md
+
+plots: plot-spectrum plot-mean-code plot-unit-currents
+
+plot-spectrum:
+	cd $(ROOT) && $(PYTHON) -m jujac.plots spectrum $(DATASHEET_RUN) --run "$(RUN_NAME)" --config $(DATASHEET_CONFIG) --output $(DOC_DIR) \
+	    $(if $(MODEL_FREQUENCY),--frequency $(MODEL_FREQUENCY))
+
+plot-mean-code:
+	cd $(ROOT) && $(PYTHON) -m jujac.plots mean-code $(DATASHEET_RUN) --run "$(RUN_NAME)" --config $(DATASHEET_CONFIG) --output $(DOC_DIR)
+
+plot-unit-currents:
+	cd $(ROOT) && $(PYTHON) -m jujac.plots unit-currents $(DATASHEET_RUN) --run "$(RUN_NAME)" --config $(DATASHEET_CONFIG) --output $(DOC_DIR)
+
+# ------------------------------------------------------------------------------
 # Housekeeping
 # ------------------------------------------------------------------------------
 
-clean:
-	rm -rf $(COSIM_DIR) $(LOGIC_DIR)
+clean: model-clean
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR) $(BUILD)/flow
 
 # ------------------------------------------------------------------------------
 # Crossing corners

@@ -72,7 +72,10 @@ end
 * the loop is open here and the clocked parts are held, so this is an estimate
 noise v(iq3) itest dec 20 1 2k
 setplot noise2
-let total_pa = inoise_total*1e12
+
+* itest takes a current out of inp and puts it into inn, a differential input
+* (inp's sink less inn's) of twice its value, so the input noise is twice its own
+let total_pa = 2*inoise_total*1e12
 if $?operating_ok
   echo "input_noise_pa = $&total_pa"
 else

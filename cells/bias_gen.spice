@@ -9,7 +9,9 @@
 * ------------------------------------------------------------------------------
 * NMOS reference
 * ------------------------------------------------------------------------------
-XMref      ref_mid  nb   vss      vss  sky130_fd_pr__nfet_01v8      w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ L 4 sets every NMOS mirror
+* Keep the reference and its copy large. Every unit current follows their
+* flicker, and at 4 um2 they gave three quarters of the input noise.
+XMref      ref_mid  nb   vss      vss  sky130_fd_pr__nfet_01v8      w=4    l=16  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ W/L 1/4 of the L 4 mirrors, 16 times the area for flicker
 XMref_c    iref     nbc  ref_mid  vss  sky130_fd_pr__nfet_01v8      w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ cascode, same density
 XRstrap    iref     nb   vss      sky130_fd_pr__res_high_po     w=0.35 l=10                                    $ gate strap, carries no DC
 
@@ -23,7 +25,7 @@ XMnbc      nbc      nbc  vss      vss  sky130_fd_pr__nfet_01v8      w=0.5  l=8  
 * ------------------------------------------------------------------------------
 * PMOS reference
 * ------------------------------------------------------------------------------
-XMpsink    pr_low   nb   vss      vss  sky130_fd_pr__nfet_01v8      w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ copy of reference
+XMpsink    pr_low   nb   vss      vss  sky130_fd_pr__nfet_01v8      w=4    l=16  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ exact copy of the reference, so pb carries iref
 XMpsink_c  pb       nbc  pr_low   vss  sky130_fd_pr__nfet_01v8      w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ cascode
 XMpref     pr_mid   pb   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ L 4 sets every PMOS mirror
 XMpref_c   pb       pbc  pr_mid   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ cascode, wide-swing diode
@@ -31,7 +33,7 @@ XMpref_c   pb       pbc  pr_mid   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1  
 * ------------------------------------------------------------------------------
 * PMOS cascode gate
 * ------------------------------------------------------------------------------
-XMpbc_s    pbc_low  nb   vss      vss  sky130_fd_pr__nfet_01v8      w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1 uA sink
+XMpbc_s    pbc_low  nb   vss      vss  sky130_fd_pr__nfet_01v8      w=4    l=16  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1 uA sink, drawn as the reference so pbc keeps its level
 XMpbc_sc   pbc      nbc  pbc_low  vss  sky130_fd_pr__nfet_01v8      w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ cascode
 XMpbc      pbc      pbc  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.5  l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58   $ W/L 1/8 puts mirror Vsd near 0.25 V
 

@@ -1,0 +1,66 @@
+JUJAC agreement levels, whole modulator at mid-scale trim
+* ==============================================================================
+* agree.sp    Three DC levels of the whole modulator for the model
+* ==============================================================================
+.include cells/jujac_core.spice
+.include cells/flash.spice
+.include cells/unit_array.spice
+
+* ------------------------------------------------------------------------------
+* Supply, reference and clock
+* ------------------------------------------------------------------------------
+vdd        vdd      0      {vdd}
+iref       vdd      iref   1u
+rref       iref     0      1g
+cref       iref     0      1p
+vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n 971.56n 1953.125n)
+rclk       clk_src  clk    1k
+
+* cal released at the falling edge of cycle 4
+vcal       cal_src  0      pwl(0 {vdd} 8.7890u {vdd} 8.7940u 0)
+rcal       cal_src  cal    1k
+
+* ------------------------------------------------------------------------------
+* Photodiodes
+* ------------------------------------------------------------------------------
+* Each level is reached by an 8-cycle ramp, settled 8 cycles and held 128
+ipd_p      inp      0      pwl(0u 1u 15.625u 1u 31.25u 0.25u 296.875u 0.25u 312.5u 1u 578.125u 1u 593.75u 1.75u 859.375u 1.75u)
+ipd_n      inn      0      pwl(0u 1u 15.625u 1u 31.25u 1.75u 296.875u 1.75u 312.5u 1u 578.125u 1u 593.75u 0.25u 859.375u 0.25u)
+cpd_p      inp      0      10p
+cpd_n      inn      0      10p
+rpd_p      inp      0      100meg
+rpd_n      inn      0      100meg
+
+* input monitor for the measurement, 1 V a uA, not connected to the circuit
+vmonitor   monitor  0      pwl(0u 0 15.625u 0 31.25u -1.5 296.875u -1.5 312.5u 0 578.125u 0 593.75u 1.5 859.375u 1.5)
+
+* ------------------------------------------------------------------------------
+* Modulator at mid-scale trim
+* ------------------------------------------------------------------------------
+xcore      vdd 0 iref inp inn clk cal 0 0 0 cmp
++ q0 q1 q2 q3 q4 q5 q6
++ 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
++ 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
++ 0 0 0 0 0 0 0 0
++ jujac_core
+ccmp       cmp      0      5f
+
+* KLU solves the whole modulator 1.5 times faster than Sparse, with the same
+* timepoints and iterations (60 us profile at tt)
+.option klu
+
+.control
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
+
+* Bound the step at 50 ns. Unbounded, trap grows it to the print step and the
+* flash latches codes that are not thermometer codes; at 100 ns its ringing
+* still flipped latches between clock edges in 1 to 4 of 760 dc cycles at tt.
+tran 244.140625n 859.375u 0 50n
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
+wrdata agree_samples.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
+
+* CPU time of the analysis
+rusage time > rusage.txt
+source benches/cpu_time.sp
+.endc
+.end

@@ -2,7 +2,9 @@
 
 JUJAC is a current-input, second-order continuous-time delta-sigma modulator on SKY130 for a wrist-worn optical heart-rate chip. It digitises a differential photocurrent of up to 2 uA at a 512 kHz clock over a 2 kHz band, within 120 uW. Every signal in the loop is a current. Seven threshold detectors each switch one unit current through their latch, and those currents sum directly as the feedback DAC. At power-up a SystemVerilog successive-approximation search trims each unit current against a reference cell.
 
-Every analog block is a hand-written SPICE subcircuit of the kit's transistors and MIM capacitors, in `cells/`. The unit array is also drawn, in common centroid, by the Magic Tcl script `layout/unit_array.tcl`, and every bench simulates its extracted netlist. The benches in `benches/` are plain ngspice decks. The trim search is `rtl/trim_sar.sv`, which runs inside ngspice through d_cosim and Verilator.
+Every analog block is a hand-written SPICE subcircuit of the kit's transistors and MIM capacitors, in `cells/`. The unit array is also drawn, in common centroid, by the Magic Tcl script `layout/unit_array.tcl`, and every bench simulates its extracted netlist. The benches in `benches/` are plain ngspice decks. The trim search is `rtl/trim_sar.sv`, which runs inside ngspice through d_cosim and Verilator, and which the kit's OpenROAD flow routes and times (`flow/`).
+
+Records too long for transistors run in the real-number model `model/jujac_model.sv`. Its parameters come from short block runs of the same corner and mismatch sample (`benches/model/`): each integrator's capacitance and leak, integ2's input against integ1's state, the state ratio and each detector's threshold from forced-state staircases, the loop delay, every cell's current at every trim code of the extracted array, the copier's offset and its noise for each decision, and the input noise spectrum from .noise. trim_sar.sv then searches against those currents inside the model, and the model's spectra give SNDR and SFDR (`jujac/model_bench.py`, `jujac/spectrum.py`). The model's noise is an estimate from .noise.
 
 ## 1. Block diagram
 
@@ -110,15 +112,19 @@ The targets are listed in the following table.
 | `make sim CORNER=tt` | Whole modulator at tt, ss or ff: mean code at each DC level and each window of the slow ramp |
 | `make cal CORNER=ss SEED=3` | Power-up calibration of two mismatch samples drawn from seed 3, outputs held at 1 V, every unit current before and after trim |
 | `make layout` | Draws the unit array in Magic, then signs it off: DRC in KLayout and Magic, netgen LVS, extraction and the extracted trim-step bench |
+| `make model CORNER=ff` | Block runs of the corner's three mismatch samples, the model's fit, its trim search and spectra: SNDR and SFDR of each sample |
+| `make agree CORNER=tt` | The whole modulator and the model fitted to the same corner at -1.5, 0 and +1.5 uA, and the difference of their mean codes |
+| `make flow` | The trim search through the kit's OpenROAD flow (sky130hd), timed at the slow and fast corners with a 5% derate |
+| `make datasheet` | doc/datasheet.md from a sign-off run's spec/values.csv (`RUN_NAME` names the run), with `make plots` for its pictures |
 | `make crossings` | Each block's shortest bench at the crossing corners, the dc bench at ff, 1.7 V, 70 C and with its step bound halved, and the table doc/crossings.md (about an hour of CPU, run with -j 2) |
 | `make signoff` | The whole sign-off of the modulator, as CI runs it |
 
-CI runs `.ci/run`, which builds everything, runs `make test`, draws the array and runs `signoff run` on each configuration in `signoff/`. It ends by printing the sum of the CPU seconds that every ngspice run reports of itself, and its own wall time.
+CI runs `.ci/run`, which builds everything, runs `make test`, draws the array, runs `signoff run` on each configuration in `signoff/` and writes the datasheet and its plots from that run into build/doc. It ends by printing the sum of the CPU seconds that every ngspice run reports of itself, the CPU of every process it started, and its own wall time.
 
 ## 4. Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout, Python 3 with pytest, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. signoff judges the benches against the specification's limits in `signoff/jujac.limits.toml` and `signoff/unit_array.limits.toml`, copies of the locked files. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout, Yosys with its built-in read_slang, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pytest, numpy and matplotlib, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. signoff judges the benches against the specification's limits in `signoff/jujac.limits.toml` and `signoff/unit_array.limits.toml`, copies of the locked files. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
 ## 5. Documents
 
-The design review and its fixes are in `doc/design_review.rst`, each design failure met, with its cause and fix, is in `doc/failures.md`, and the crossing-corner runs are in `doc/crossings.md`.
+The datasheet is `doc/datasheet.md`, generated from the CI run's figures. The design review and its fixes are in `doc/design_review.rst`, each design failure met, with its cause and fix, is in `doc/failures.md`, and the crossing-corner runs are in `doc/crossings.md`.

@@ -12,6 +12,9 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Bias held off for 90 us after a 10 us supply ramp at ss_cold, and the start-up bench stopped there with timestep too small | The kick pulled only pb. With nbc low and pbc near vdd every cascode stayed off whatever pb did, the reference pumped nb to 34 V, and the bias snapped on when nbc crept past 0.6 V at 90.2 us (scratch run of the start-up deck to 90 us, schematic). The failure note had blamed a detector's starve stack, the node ngspice named | The kick pulls pbc low as well (XMsu_pbc). The bias bench now reads 0.001 mV of start-up disagreement at ss_cold, where the old cell read 21270 mV (signoff sim, schematic) |
 | A forced operating-point failure read as a result (pb at 0, 1137.59 mV of disagreement) | ngspice silently continues a failed .op as a transient | The bias bench turns that fallback off with optran and tests sim_status, and prints its figure as failed |
 | A disagreement of 0.001 mV was shown as not measured | signoff takes so small a figure for one that lacks its unit's prefix | The bench lists it under as_printed |
+| Input-referred noise read at half its value | The noise bench refers its noise to a test source that takes a current out of inp and puts it into inn, which is a differential input (inp's sink less inn's) of twice that current | The bench doubles its figure. At tt it then read 224 pA against the 200 pA limit before the fix below (figure doubled from the noise bench's 112.1 pA of the CI run) |
+| Three quarters of the input noise from two bias devices | The reference XMref and its copy XMpsink were 1/4 um devices, and their flicker moves every unit current. The noise bench holds four cells against three, so the odd cell's current carries it to the input (device contributions of a .noise run of the model's loop deck at tt, schematic) | Both drawn w=4 l=16, the same W/L in 16 times the area: 125.1 pA at tt (signoff sim of the noise bench, schematic) |
+| Mean code 1.39% of full scale off at ff_hot, with one non-thermometer cycle, after the reference was enlarged | XMpbc_s, the 1/4 sink that sets pbc, stayed short while the reference it copies grew to l=16, so nb fell 24 mV at ff_hot and pbc rose 62 mV (bias bench, signoff sim) | XMpbc_s is drawn like the reference, which puts pbc back at 1.0007 V at ff_hot |
 
 ## 2. Quantizer
 
@@ -51,7 +54,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Unit current 1.5% low in the loop | The static current at outp = 1 V was centred on 420 nA, but the steering transitions take about 1.5% of Iu | The array diode fingers stay at 4.795 um, which gives 426 nA static and the right current in the loop (dc bench at tt) |
 | Whole-modulator run of 15 minutes at tt | 76 transistors in each unit cell, 31 of them repeated trim devices | Trim units stacked in series and parallel (17) and a PMOS dump switch per bit without its inverter, 52 in all |
 | Trim residual of 0.466%, 0.320% and 0.390% in samples 4, 3 and 7 at ss_cold | The first store starts with the held gate parked at pb, 0.42 V above its working level, and the copier settles on 2.9 us at ss_cold, so after six store cycles it was 0.79%, 0.61% and 0.72% of Iu short. The first decision of cell 0 went wrong and its bit 4 was cleared (samples reproduced with the cells frozen, schematic) | The search holds the first store sixteen cycles: 0.073%, 0.027% and 0.068% in the same samples. Opening the comparator latch at the bus swap was tried as well and changed no code |
-| Readings right after done up to 2.3% high | Parking the held gate at done pours about 0.4 pC into pb, so the unit current rises by half for a cycle and ntrim recovers over about 9 cycles | The cal bench reads 20 cycles after done. The same kick reaches the start of conversion in the chip (open, section 7) |
+| Readings right after done up to 2.3% high | Parking the held gate at done pours about 0.4 pC into pb, so the unit current rises by half for a cycle and ntrim recovers over about 9 cycles | The cal bench reads 20 cycles after done. The same kick reaches the start of conversion in the chip (open, section 8) |
 | Residuals of 0.438% and 0.434% at tt on the extracted array with one-cycle readings | The first cell of each set reads up to 0.5% low in its first cycle on the extracted array, which settles slower than the schematic | Each cell is read over the last of three cycles (0.06% and 0.08%) |
 | Copier bench decided 3 of 4 at tt and ss_cold | Code 15 sinks within 0.015% of the reference's code 16 at every corner, below the copier's resolution. Code 14, tried next, still read larger at tt and ff_hot, inside the copier's offset that every cell shares in calibration | The bench tests code 12: 4 of 4 at the three corners (signoff sim, extracted array) |
 | Mean code 1.05% of full scale off at ff_hot, the +1.5 uA window reading 5.359 against 5.286 (dc bench on the extracted array, signoff sim) | In the loop the unit current is 0.5%, 1.4% and 2.4% below its static value at tt, ss_cold and ff_hot, so the loop's gain was high at the slow and fast corners. Runs that differed only numerically (schematic, 100 ns bound) read the same window 5.313 to 5.328, so about 3 codes in 128 of the miss were the window's own spread | The array diode fingers narrowed from 4.795 to 4.73 um, which raises the static current at code 16 to 424.0, 421.0 and 427.7 nA at tt, ss_cold and ff_hot (trim-step bench, extracted array). The dc bench then read 0.29%, 0.06% and 0.94% (signoff sim, extracted array) |
@@ -66,7 +69,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Start-up window ran past the end of the record at ss_cold (cycles 585 to 713 of 708) | The first store of the search was held longer, which moved done ten cycles later | The deck runs to 1400 us |
 | The noise bench's comment said cell 3 dumped to vdd | The comment was left from an earlier steering pattern; the deck steers cell 3 to inp | Comment corrected, and the bench prints the servo current (-208.6 nA at tt) |
 | The cal bench's 24 runs took 376 to 555 s of CPU each at ss_cold | A supply ramp and 222 cycles waited for ntrim, each cell was read over three cycles, and the pulse clock put four breakpoints in every cycle | The bench starts from the powered operating point with reset held, checked against ranges of ntrim, pb and the parked bus, and the logic's clock is a sine, since no analog block of that bench takes the clock: 134 to 239 s |
-| A whole sign-off of 223 core-minutes | The three start-up runs take 1711 to 1822 s of CPU each, of which 205 cycles wait in reset for ntrim, and each cycle in reset or calibration takes about 97 timepoints against 71 in conversion | Open (section 7) |
+| A whole sign-off of 223 core-minutes | The three start-up runs take 1711 to 1822 s of CPU each, of which 205 cycles wait in reset for ntrim, and each cycle in reset or calibration takes about 97 timepoints against 71 in conversion | Open (section 8) |
 
 ## 6. Unit array layout
 
@@ -79,7 +82,22 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | The trim-step row was judged on the schematic | bias_gen, listed without a layout in the array's configuration, made the bench count as schematic | The trim-step deck includes bias_gen itself as its bias source |
 | ngspice values lost after each op in the trim-step deck | Every op makes a new plot, and vectors set earlier vanish with the old one | The running values are kept in variables |
 
-## 7. Open failures
+## 7. Model and logic flow
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Every point of the model bench's DC sweeps took about 2.5 s | optran's first argument of 1 skips Newton's method and starts every point with gmin stepping | The model's decks give optran 0 as their first argument |
+| The state staircase ran for minutes without end | The servo inductors were shrunk to 1 uH for the staircase, and with the integrators' 16 pF they rang near 40 MHz | The staircase is a deck of its own with the forcing sources straight across the integrators, and the same blocks in the same order as the loop deck |
+| A table of every trim code took 87 to 115 s a run | 224 operating points of the extracted array | Code 0, each bit alone and code 31: an idle bit dumps its current to vdd, so the rest follow by sum. The full table at tt differs from the sum by 0.0007% of Iu at most, and each run checks code 31 (19 s) |
+| The model refused two of three samples at tt | Mismatch can overshoot integ2's cross-coupled cancellation, which leaves a right half-plane leak pole (-354 and -845 Hz in the fitted samples) that the loop holds | The model accepts leak poles of either sign up to a quarter of the clock |
+| The copier's bisection read every trial alike | alter of a pulse source's vector left the source unchanged | The trial current is a behavioural source scaled by a DC voltage, which alter sets |
+| Planted circuit faults that the model did not catch | A hold capacitor drawn at a hundredth of its area and a copier degeneration drawn at a tenth of its length raised the copier's noise only to 0.049% and 0.045% of Iu, since the copier's gate carries 0.26 pF of its own. integ2's cross devices drawn one micron long leaked at a few kilohertz, and the model's SNDR stayed at 74 dB, which input noise sets. integ2's capacitors at a hundredth made its admittance inductive at 100 Hz, so the bench failed rather than read low (model bench at tt on patched copies) | integ1's capacitors drawn at a hundredth: the loop no longer holds a full-scale sine and the model's SNDR falls to 9.7 to 58.4 dB at tt |
+| Detailed routing of the trim search stopped at five met3 spacing violations | The last met4 power strap's via stack sat beside the right-edge pins with the flow's default core margin | A core margin of 10 um: no violation after four iterations |
+| Icarus split a parameter key at a carriage return | Icarus reads the escape in a string literal as a plain r | The model writes it as 8'd13 |
+| Icarus misread a case on strings, and Verilator refused a %+ format | Simulator limits | An if chain, and the sign written by hand |
+| 24% less CPU for the dc bench, but two full-scale windows moved | A step bound of 100 ns with trap damped (xmu of 0.45) ran the dc bench at tt in 484 s against 638 s and left no latch flip, but the windows at -2 and +2 uA moved by one and two codes in 128 (signoff sim, tt) | Dropped |
+
+## 8. Open failures
 
 These are still open and stand in signoff/pending, except the hand-over kick and the layout couplings, which no row reads and which are kept here only.
 
