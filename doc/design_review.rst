@@ -64,7 +64,8 @@ following table. A test marked *not built* is still open and stands in
      - High
      - Trim step of 0.15%, so the worst residual is 0.175%. The second review
        (case 2.1 below) corrects the level error to twice the running sum.
-     - model bench, SNDR of the worst aligned residual pattern (*not built*).
+     - model bench, SNDR of the worst aligned residual pattern at the
+       largest residual that the model's trim search leaves (case 4.3).
    * - 5
      - A follower and inverter detector rests about 0.47 V from its trip
        point, which 50 nA crosses in 250 ns only with under 21 fF on the node.
@@ -108,8 +109,9 @@ following table. A test marked *not built* is still open and stands in
      - At least 1 pF of MIM at the stored gate, copier gm of 1 uS or less,
        two sense cycles, a 0.03% sigma budget, and the noise carried into the
        model.
-     - cal bench prints the copier's noise for each decision from .noise
-       (*not built*).
+     - model bench prints the copier's noise for each decision from .noise,
+       and the model draws it on every decision (case 4.4). The cal bench
+       does not print it.
    * - 10
      - With Iu of 400 nA, 2 uA was exactly five units, so the full-scale row
        held a constant code and exercised no loop dynamics.
@@ -142,7 +144,8 @@ also without simulation. They are listed in the following table.
      - The budget counts twice the running sum. Residuals must be held to
        about 0.12%, and the model run fails when the worst aligned pattern
        gives less than 66 dB.
-     - model bench with the worst aligned pattern (*not built*).
+     - model bench with the worst aligned pattern, a row of the project's
+       own at 66 dB (case 4.3).
    * - 2.2
      - In the store phase the diode-connected copier settles with C/gm of at
        least 1 us, so one 1.95 us cycle leaves at least 14% of any starting
@@ -330,3 +333,93 @@ names the run that made it.
        0.05%), which a 128-cycle window cannot resolve, and it stands in
        signoff/pending. The block runs were made before the array was
        drawn and the dc runs before its diode was re-centred (case 3.11).
+
+4. Review of the model and its benches
+--------------------------------------
+
+Fitting the real-number model to block runs put every bench that feeds it
+under review, and the model was then compared with the transistors. The cases
+found, their fixes and the run that covers each are listed in the following
+table. Figures marked CI come from the CI run of .ci/run on a clean clone
+of commit d2dfaa1, the others from the signoff sim run they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 4.1
+     - The noise bench referred its noise to a test source across inp and
+       inn. That source takes a current out of one input and puts it into
+       the other, a differential input of twice its value, so the bench read
+       half the input noise: 112.1 pA at tt stood for 224 pA, over the
+       specification's 200 pA.
+     - High
+     - The bench doubles its figure, and the model's loop deck scales its
+       noise spectrum the same way (and its integ1 admittance by two, since
+       the input and the DAC are differences of two sinks).
+     - noise bench: 125.1 pA rms at tt (CI, schematic).
+   * - 4.2
+     - Three quarters of the input noise came from the flicker of two 1/4 um
+       devices in bias_gen, the reference and its copy, which every unit
+       current follows. The noise bench holds four cells against three, so
+       the odd cell's current carries that noise to the input. In the chip
+       it is a gain noise of the DAC, near zero at zero input and largest at
+       full scale.
+     - High
+     - The reference, its copy and the sink that sets pbc are drawn w=4 l=16,
+       the same W/L in 16 times the area. Enlarging only the first two
+       lowered nb by 24 mV at ff_hot, raised pbc by 62 mV and moved the mean
+       code at ff_hot to 1.39% (signoff sim, dc bench), so the pbc sink
+       follows them.
+     - noise bench (case 4.1), bias bench at the three corners
+       (startup_disagreement_mv 0, CI) and the dc bench (CI). The model takes
+       the bench's noise as an input noise, which overstates it at zero
+       input and may understate the gain part at full scale.
+   * - 4.3
+     - Review cases 4 and 2.1 ask for the SNDR of the worst aligned pattern
+       of the residuals the trim leaves.
+     - High
+     - The model bench sets every cell to the mean of code 16 times one plus
+       the pattern (+1, +1, +1, 0, -1, -1, -1) at the largest residual that
+       the model's own search leaves in that sample, and prints the peak
+       SNDR over the same amplitude sweep. The row worst_pattern holds it to
+       66 dB at every corner and sample.
+     - model bench (CI, model): worst over three samples 73.16, 73.82 and 73.50 dB at tt, ss_cold and ff_hot, at largest residuals of 0.099%, 0.064% and 0.074%.
+   * - 4.4
+     - Review case 9 asks for the copier's noise for each decision from
+       .noise, carried into the model.
+     - Medium
+     - The model bench's copier deck runs .noise of the stored gate in the
+       store state (sampled noise, through the copier's transconductance)
+       and of the copier's own current up to 128 kHz (two sense cycles), and
+       the model draws their sum on every decision. The cal bench cannot run
+       .noise, since its copier is parked at its operating point and KLU
+       breaks .noise.
+     - model bench (CI, model): copier noise 0.017%, 0.013% and 0.021% of Iu for each
+       decision against the 0.03% budget.
+   * - 4.5
+     - Mismatch overshoots integ2's cross-coupled cancellation in some
+       samples, which leaves a right half-plane leak pole (-354 and -845 Hz
+       in two of three fitted samples at tt). The integrator row is judged at
+       nominal devices only.
+     - Medium
+     - None in the circuit: the loop holds such a pole, and the model, which
+       first refused it, accepts leak poles of either sign up to a quarter of
+       the clock. The model's SNDR in those samples is among the highest.
+     - model bench at tt (signoff sim, model).
+   * - 4.6
+     - At ff_hot the model's mean codes differ from the transistors' by
+       1.45% of full scale, against 0.5%. The transistor loop's unit current
+       lies about 2% below its static value there, which the DC block runs
+       do not see.
+     - High
+     - Open, in signoff/pending. A cell's share measured as what it sinks on
+       one side less what its open switch leaks on the other changed
+       nothing (427.5 nA both ways), and one cell toggling each cycle through
+       a latch loses 0.33% of its charge, the same at tt and ff_hot.
+     - agree bench (CI): 0.11%, 0.11% and 1.45% of full scale at tt, ss_cold and ff_hot.

@@ -374,7 +374,7 @@ def main():
     Path(folder, "model_codes.txt").write_text(Path(best[3]).read_text())
 
     print("model = real-number model fitted to block simulations; its noise is an estimate from .noise")
-    print(f"signal_frequency_hz = {frequency:.6g}")
+    print(f"signal_frequency_hz = {frequency:.10g}")
     for amplitude, sndr, sfdr, _ in points:
         print(f"sweep_{amplitude * 1e6:.2f}ua_sndr_db = {sndr:.2f}")
     print(f"trim_code = {lines['trim_code']}")

@@ -219,7 +219,7 @@ def model_spectrum(folder, config, run, output, frequency=None):
     worst = datasheet.extremes(found)[0]
     point = Path(folder) / "spec" / "model" / point_folder(worst.where)
     if frequency is None:
-        frequency = signal_frequency(point / "run.log")
+        frequency = signal_frequency(point / "command.log")
     try:
         record = spectrum.read_codes(point / MODEL_CODES)
     except OSError as error:

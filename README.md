@@ -47,52 +47,45 @@ The drawn unit array is shown below (549 by 434 um). Each row holds one half of 
 
 ## 2. Results
 
-The table below condenses spec/table.md of the CI runs of `.ci/run` on clean clones of this revision's sources, which ran `signoff run` on both configurations. Two such runs gave identical tables; the first ended SIGNOFF FAIL on a pending row for the stretch row sfdr_stretch, which gates nothing, and the second, without that row, SIGNOFF OPEN. It gives the worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Every bench simulates the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. No figure comes from a model.
+The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit d2dfaa1 with an empty HOME, which ran `signoff run` on both configurations. The modulator ended SIGNOFF OPEN, with its one failing row in `signoff/pending`, and the drawn array SIGNOFF PASS. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. The CI run's exit status was 1 only because the spectrum plot read the model's run folder under the wrong log name, which is fixed in the next commit and was rerun on that run's folders.
 
 The rows and their worst figures are listed in the following table.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Power of modulator and bias at 1.8 V and 27 C | at most 120 | 50.43 | uW | ff | met (tt 48.95, ss 48.37) |
-| Power, stretch limit | at most 60 | 50.43 | uW | ff | met |
-| 128-cycle mean code at -1.5, 0 and +1.5 uA, mid-scale trim | at most 1 | 0.94 | % FS | ff_hot | met (tt 0.29, ss_cold 0.06) |
-| 128-cycle mean code at -2 and +2 uA | at most 1 | 0.31 | % FS | tt | met (ss_cold 0.09, ff_hot 0.25) |
-| First window after supply ramp, reset and calibration | at most 1 | 0.11 | % FS | ff_hot | met (tt and ss_cold 0) |
-| Each 128-cycle window of a slow ramp, typical | at most 1 | 0.33 | % FS | tt | met |
-| Leak pole of each integrator | 0 to 1600 | 44.6 to 143.3 | Hz | all corners | met |
-| Unit current error from the cells' mean after trim, 8 samples | at most 0.3 | 0.130 | % | ss_cold sample 7 | met in all 24 samples |
-| Unit current error from the cells' mean before trim, 8 samples | reported | 0.16 to 0.53 | % | all corners | measured |
-| Latch decision 250 ns after a 50 nA overdrive step | at least 1 | 1 | | all corners | met (crossing 67 to 112 ns) |
-| Input-referred noise from 1 Hz to 2 kHz, estimate from .noise | at most 200 | 112.1 | pA rms | tt | met |
-| Peak SNDR after calibration | at least 66 | | dB | | not built (model) |
-| SFDR after calibration, stretch | at least 78 | | dB | | not built (model) |
-| Model mean code against transistors | at most 0.5 | | % FS | | not built (model) |
-| Trim search bench, failed checks | at most 0 | 0 | | Icarus | met |
-| Outputs unknown after reset | at most 0 | 0 | | Icarus | met |
-| Setup and hold slack, route violations of the logic | at least 0, at most 0 | | | | not built (flow) |
+| Row | Limit | Worst | Unit | Where | From | Status |
+|---|---|---|---|---|---|---|
+| Power at 1.8 V and 27 C | at most 120 | 49.90 | uW | ff | transistors | met (stretch 60 met) |
+| Mean code at -1.5, 0 and +1.5 uA, mid-scale trim | at most 1 | 0.72 | % FS | ff_hot | transistors | met |
+| Mean code at -2 and +2 uA | at most 1 | 0.31 | % FS | tt | transistors | met |
+| First window after supply ramp, reset and calibration | at most 1 | 0.11 | % FS | tt | transistors | met |
+| Each window of a slow ramp, typical | at most 1 | 0.33 | % FS | tt | transistors | met |
+| Leak pole of each integrator | 0 to 1600 | 39.3 to 143.3 | Hz | all corners | schematic | met |
+| Unit current error after trim, 8 samples | at most 0.3 | 0.124 | % | ss_cold sample 5 | transistors | met |
+| Unit current error before trim, 8 samples | reported | 0.16 to 0.53 | % | all corners | transistors | measured |
+| Latch decision 250 ns after a 50 nA step | at least 1 | 1 | | all corners | schematic | met |
+| Input-referred noise, 1 Hz to 2 kHz, estimate from .noise | at most 200 | 125.1 | pA rms | tt | schematic | met |
+| Peak SNDR after calibration, 3 samples | at least 66 | 75.55 | dB | tt sample 3 | model | met |
+| SFDR after calibration, stretch | at least 78 | 77.0 | dB | tt sample 1 | model | missed (stretch, gates nothing) |
+| Model mean code against transistors | at most 0.5 | 1.45 | % FS | ff_hot | model and transistors | missed, in pending (tt and ss_cold 0.11) |
+| Trim search bench, failed checks | at most 0 | 0 | | Icarus | RTL | met |
+| Outputs unknown after reset | at most 0 | 0 | | Icarus | RTL | met |
+| Setup and hold slack at slow and fast corners, 5% derate | at least 0 | 474.06 and 0.197 | ns | routed logic | OpenROAD flow | met |
+| Route violations of the logic | at most 0 | 0 | | routed logic | OpenROAD flow | met |
 
-The project's own rows are listed in the following table.
+The project's own rows are met: no non-thermometer cycle in the dc, ramp and first start-up windows, the latch holds with its data at the falling edge, the bias start-up disagreement is 0 mV, the worst aligned residual pattern gives 73.16 dB at worst (model, 66 dB limit), and every trim bit's step of the extracted array lies within 0.1% to 0.2% of Iu, with zero DRC errors and an LVS match. The figure of merit, SNDR + 10 log10(bandwidth / power), is 151.7 dB at the worst SNDR (model) and the power of the same corner (transistors). All four planted faults are caught: the detector follower at its first short length (latch decision), the comparator read with the wrong polarity (logic bench), integ1's capacitors drawn at a hundredth of their area (model SNDR of 9.7 to 58 dB at tt), and a trim wire on the wrong bit in the layout (LVS).
 
-| Row | Limit | Worst | Unit | Status |
-|---|---|---|---|---|
-| Non-thermometer cycles in the dc, ramp and first start-up windows | at most 0 | 0 | | met at every corner |
-| Latch holds while its data moves within 2 ns of the falling clock edge | at least 1 | 1 | | met at every corner (q moves at most 0.22 mV) |
-| Bias start-up disagreement between .op and 1 us and 1 ms supply ramps | at most 5 | 0.001 | mV | met at every corner |
-| Every trim bit's step of every switchable cell, one LSB, extracted array | 0.1 to 0.2 | 0.113 to 0.165 | % of Iu | met at every corner, with zero DRC errors and an LVS match |
+The CI run took 331 core-minutes of ngspice CPU over 158 runs (343 for every process) and 53 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`. The CPU of each bench, summed over its runs from ngspice's own count with the other runs beside it, is listed in the following table.
 
-The planted faults are all caught: the detector follower at its first short length (latch decision), the comparator read with the wrong polarity (logic bench), and a trim wire on the wrong bit in the layout (LVS). A figure that misses its limit, and every part that is not built yet, stands in `signoff/pending` with its reason. The model, its agreement with the transistors, the logic flow and the planted fault that must move a model figure are not built yet.
+| Bench | Runs | CPU, sum | CPU, slowest run |
+|---|---|---|---|
+| startup | 3 | 6767 s | 2303 s |
+| cal | 24 | 5411 s | 304 s |
+| dc | 3 | 2946 s | 1051 s |
+| agree (ngspice runs inside it) | 18 | 1897 s | 606 s |
+| ramp | 1 | 737 s | 737 s |
+| model (ngspice runs inside it, fault reruns included) | 45 | 751 s | 39 s |
+| power | 3 | 545 s | 186 s |
 
-The first CI run took 223 core-minutes of ngspice CPU over 50 runs and 32 minutes of wall time on eight cores, and the second 218 and 31, against a budget of 120 core-minutes and 30 minutes, which stands unmet in `signoff/pending`. The CPU of each bench in the first run, summed over its runs and read from ngspice's own count with the other runs of the same CI run beside it, is listed in the following table.
-
-| Bench | Runs | Cycles a run | CPU, sum | CPU, slowest run |
-|---|---|---|---|---|
-| startup | 3 | 717 | 5284 s | 1822 s |
-| cal | 24 | 427 | 4326 s | 275 s |
-| dc | 3 | 760 | 2469 s | 866 s |
-| ramp | 1 | 544 | 652 s | 652 s |
-| power | 3 | 128 | 390 s | 154 s |
-| latch, integ, noise, bias | 10 | | 121 s | 35 s |
-| fault reruns and the array's trim-step bench | 9 | | 163 s | |
+The datasheet, `doc/datasheet.md`, is generated from this run with its plots, the model's output spectrum at the worst corner, mean code against input from the transistors, and the unit currents before and after trim.
 
 The crossing-corner runs of `make crossings` are in `doc/crossings.md`. Every row read there is met at every crossing. Its block runs were made before the array was drawn, and its dc runs before the array diode was re-centred.
 

@@ -103,10 +103,11 @@ These are still open and stand in signoff/pending, except the hand-over kick and
 
 | Failure | What is known | Next step |
 |---|---|---|
-| CI over its budget of 120 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone took 223 core-minutes of ngspice CPU and 32 minutes on eight cores, 88 core-minutes of it in the three start-up runs and 72 in the 24 cal runs. Attempts, each measured with eight runs side by side: saving only the vectors each measurement reads; KLU in the transient decks (60 us profile at tt, 71 s to 48 s); device bypass (dropped, section 5); reltol of 2e-3 with KLU (40 s, dropped: alone it moved three of the five dc windows at tt by one code in 128); the cal bench from the operating point with a sine clock for the logic (376 to 555 s down to 134 to 239 s). The three start-up runs at about 2100 s each remain the largest part | Make ntrim settle within tens of microseconds after power-up, so that the reset hold and the start-up bench lose about 200 cycles, and find why a cycle in reset takes 97 timepoints |
+| CI over its budget of 150 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone of commit d2dfaa1 took 331 core-minutes of ngspice CPU (343 for every process) and 53 minutes on eight cores: start-up 6767 s, cal 5411 s, dc 2946 s, agree 1897 s, ramp 737 s, model 751 s and power 545 s. The run before the model took 218 core-minutes and 31 minutes. Attempts: saving only the vectors each measurement reads; KLU in the transient decks; device bypass and a looser reltol (dropped, section 5); the cal bench from the operating point with a sine clock for the logic; a 100 ns bound with trap damped (dropped, section 7). The slowest start-up run alone took 2303 s | Make ntrim settle within tens of microseconds after power-up, so the reset hold and the start-up bench lose about 200 cycles, and find why a cycle in reset takes 97 timepoints |
 | Trim steps at the major carries of 0.007% of Iu at tt, 0.014% at ss_cold and below zero at ff_hot | The series trim stacks carry more than 1/N of a unit, so the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 against 1, 2, 4, 8 and 16, and the trim range at tt is 3.95% against 4.65%. The trim residual still meets its row (worst 0.115%, section 4), and the array's trim-step row, which takes each bit's step as one LSB, reads 0.11% to 0.17% | Size the stacks so that each bit carries its binary share, then redraw the array |
 | Hand-over kick on pb | Parking the held gate at done pours about 0.4 pC into pb, so the unit current rises by half for a cycle and ntrim recovers over about 9 cycles, at the start of conversion. The first window after calibration still reads within 0.11% of full scale at every corner | Park the held gate through a resistor, or from a node of its own |
 | Couplings in the drawn array | Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells, and the coupling between the trim0, trim4 and mid nodes ranges from 4 to 18 fF from cell to cell. A steering edge disturbs a cell's current for more than one cycle | Shield the cal bus from cell 0 and even out the trim wiring |
 | Store settling of 0.048% at ss_cold on the extracted array | The copier bench's store from a bus left 0.41 V away settles to 0.017% on the schematic but 0.048% with the extracted bus's 100 fF, against the 0.03% that review case 2.2 allows. The trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
+| Model and transistors 1.45% of full scale apart at ff_hot | The agree bench reads the transistors at 1.742, 3.453 and 5.352 at -1.5, 0 and +1.5 uA and the model at 1.750, 3.500 and 5.250 (signoff sim, schematic with the extracted array); at tt and ss_cold both read within 0.11%. The transistor loop's unit current lies about 2% below the static current that the array deck measures. Each cell's share measured on both sides, with its open switch's leakage, gave 427.5 nA both ways, and one cell toggling every cycle through a latch lost 0.33% of its charge at both tt and ff_hot, so neither explains it | Measure the unit current of a loop-like switching pattern at ff_hot in a block run of the array, the flash and integ1's input, and give the model that current |
 | The +1.5 uA window at ff_hot reads high | In four runs at ff_hot, before and after the diode change, the window read 0.027 to 0.074 code above ideal while the 0 uA window read 0.008 to 0.047 code low. The mean-code row is met with 0.94% against 1% | Read the integrator states at the window edges at ff_hot and find whether the integrators' leak or a detector threshold holds the state away from zero |
 | Latch flips between clock edges at a 50 ns step bound | Trap's ringing at large steps flips flash latches in about 0.3% of cycles at 100 ns; at 50 ns none appeared in the CI run's windows, but a dc run at ff_hot on the array's schematic held 2 | Find whether a trtol or a step bound of 25 ns ends them within the CPU budget |
