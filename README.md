@@ -47,7 +47,7 @@ The drawn unit array is shown below (549 by 434 um). Each row holds one half of 
 
 ## 2. Results
 
-The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit d2dfaa1 with an empty HOME, which ran `signoff run` on both configurations. The modulator ended SIGNOFF OPEN, with its one failing row in `signoff/pending`, and the drawn array SIGNOFF PASS. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. The CI run's exit status was 1 only because the spectrum plot read the model's run folder under the wrong log name, which is fixed in the next commit and was rerun on that run's folders.
+The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit d2dfaa1 with an empty HOME, which ran `signoff run` on both configurations. The modulator ended SIGNOFF OPEN, with its one failing row in `signoff/pending`, and the drawn array SIGNOFF PASS. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. That CI run's exit status was 1 only because its last step, the spectrum plot, read the model's run folder under the wrong log name and found the signal frequency rounded. Both are fixed in the following commit, whose plots were drawn from that run's folders. On a fresh clone of the following commit, make test passed (100 tests) and the model bench at tt gave the same figures (75.55 dB, worst pattern 73.16 dB) with the plot drawn from its own log; the whole of .ci/run was not rerun on it.
 
 The rows and their worst figures are listed in the following table.
 
