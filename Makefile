@@ -103,7 +103,7 @@ $(LOGIC_DIR)/trim_sar_tb.log: $(TRIM_RTL) $(LOGIC_TB) $(LOGIC_WEIGHTS)
 # Logic flow
 # ------------------------------------------------------------------------------
 # The kit's ORFS flow routes the trim search in build/flow, then OpenSTA times
-# it at the slow and the fast corner, one a session. About 3 CPU minutes.
+# it at the slow and the fast corner, one OpenROAD run each. About 3 CPU minutes.
 
 FLOW_DIR     := $(BUILD)/flow
 FLOW_LOG     := $(FLOW_DIR)/flow.log

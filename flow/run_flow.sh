@@ -49,7 +49,7 @@ count=$(grep -h 'Number of violations = ' "$logs/5_2_route.log" 2>/dev/null | ta
 [[ $count =~ ^[0-9]+$ ]] && violations=$count
 
 # ------------------------------------------------------------------------------
-# Timing, one corner a session
+# Timing, one corner an OpenROAD run
 # ------------------------------------------------------------------------------
 
 setups=()

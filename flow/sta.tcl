@@ -2,7 +2,7 @@
 # sta.tcl    Timing of the routed trim search at one corner
 # ==============================================================================
 
-# One corner a session: a second corner would mix the clock latencies
+# One corner an OpenROAD run: a second corner would mix the clock latencies
 read_liberty $::env(CORNER_LIB)
 read_db      $::env(RESULTS_DIR)/6_final.odb
 read_sdc     $::env(SDC_FILE)

@@ -109,5 +109,5 @@ These are still open and stand in signoff/pending, except the hand-over kick and
 | Couplings in the drawn array | Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells, and the coupling between the trim0, trim4 and mid nodes ranges from 4 to 18 fF from cell to cell. A steering edge disturbs a cell's current for more than one cycle | Shield the cal bus from cell 0 and even out the trim wiring |
 | Store settling of 0.048% at ss_cold on the extracted array | The copier bench's store from a bus left 0.41 V away settles to 0.017% on the schematic but 0.048% with the extracted bus's 100 fF, against the 0.03% that review case 2.2 allows. The trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
 | Model and transistors 1.45% of full scale apart at ff_hot | The agree bench reads the transistors at 1.742, 3.453 and 5.352 at -1.5, 0 and +1.5 uA and the model at 1.750, 3.500 and 5.250 (signoff sim, schematic with the extracted array); at tt and ss_cold both read within 0.11%. The transistor loop's unit current lies about 2% below the static current that the array deck measures. Each cell's share measured on both sides, with its open switch's leakage, gave 427.5 nA both ways, and one cell toggling every cycle through a latch lost 0.33% of its charge at both tt and ff_hot, so neither explains it | Measure the unit current of a loop-like switching pattern at ff_hot in a block run of the array, the flash and integ1's input, and give the model that current |
-| The +1.5 uA window at ff_hot reads high | In four runs at ff_hot, before and after the diode change, the window read 0.027 to 0.074 code above ideal while the 0 uA window read 0.008 to 0.047 code low. The mean-code row is met with 0.94% against 1% | Read the integrator states at the window edges at ff_hot and find whether the integrators' leak or a detector threshold holds the state away from zero |
+| The +1.5 uA window at ff_hot reads high | In four runs at ff_hot, before and after the diode change, the window read 0.027 to 0.074 code above ideal while the 0 uA window read 0.008 to 0.047 code low. The mean-code row is met with 0.94% against 1% before the bias reference was enlarged and 0.72% after it (CI run of commit d2dfaa1, schematic with the extracted array) | Read the integrator states at the window edges at ff_hot and find whether the integrators' leak or a detector threshold holds the state away from zero |
 | Latch flips between clock edges at a 50 ns step bound | Trap's ringing at large steps flips flash latches in about 0.3% of cycles at 100 ns; at 50 ns none appeared in the CI run's windows, but a dc run at ff_hot on the array's schematic held 2 | Find whether a trtol or a step bound of 25 ns ends them within the CPU budget |
