@@ -24,6 +24,14 @@ SEED        ?= 1
 CORNER_NAME := $(or $(filter tt ss_cold ff_hot,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot))
 PYTHON      ?= python3
 
+# Refuse a bad SEED while the Makefile is read, so nothing is built first
+SEED_REST   := $(subst 0,,$(subst 1,,$(subst 2,,$(subst 3,,$(subst 4,,$(subst 5,,$(subst 6,,$(subst 7,,$(subst 8,,$(subst 9,,$(SEED)))))))))))
+ifneq ($(filter cal cal-figures,$(MAKECMDGOALS)),)
+ifneq ($(words $(SEED))$(SEED_REST)$(filter 0%,$(SEED)),1)
+$(error SEED must be a positive integer such as 3, not '$(SEED)')
+endif
+endif
+
 .PHONY: all corner-name cosim logic logic-figures sim cal model agree test signoff clean
 
 all: cosim logic model-build
@@ -35,16 +43,75 @@ all: cosim logic model-build
 corner-name:
 	@test -n "$(CORNER_NAME)" || { echo "CORNER must be tt, ss or ff (or ss_cold, ff_hot), not $(CORNER)"; exit 1; }
 
-sim: corner-name cosim layout-draw
-	signoff sim $(CONFIG) dc ramp --corner $(CORNER_NAME) --out $(BUILD)/sim/$(CORNER_NAME)
+SIM_RUN     ?= $(BUILD)/sim/$(CORNER_NAME)
 
+# Print each level and ramp window from the run's post logs, even when a row
+# fails, then keep signoff's status
+sim: corner-name cosim layout-draw
+	signoff sim $(CONFIG) dc ramp --corner $(CORNER_NAME) --out $(SIM_RUN); \
+	status=$$?; \
+	$(PYTHON) -m jujac.dc summary $(SIM_RUN)/spec/dc/$(CORNER_NAME)/post.log || status=1; \
+	$(PYTHON) -m jujac.ramp summary $(SIM_RUN)/spec/ramp/$(CORNER_NAME)/post.log || status=1; \
+	exit $$status
+
+HOLD_RUN    ?= $(BUILD)/hold
+HOLD_RECORD ?= $(ROOT)/doc/hold.md
+
+.PHONY: hold
+
+# Three corners side by side, then the generated record, written even when a
+# run fails. About an hour of wall time, outside CI.
+hold: layout-draw
+	signoff sim $(CONFIG) hold --corner tt,ss_cold,ff_hot -j 3 --out $(HOLD_RUN); \
+	status=$$?; \
+	$(PYTHON) -m jujac.hold record $(HOLD_RUN) --output $(HOLD_RECORD) || status=1; \
+	exit $$status
+
+CAL_RUN       ?= $(BUILD)/cal/$(CORNER_NAME)_$(SEED)
+MODEL_RUN     ?= $(BUILD)/model_runs/$(CORNER_NAME)
+CAL_FIGURES   := $(foreach cell,0 1 2 3 4 5 6,unit_current_before_$(cell) unit_current_after_$(cell))
+MODEL_FIGURES := sndr_db sfdr_db worst_pattern_sndr_db
+
+# Figures of every run of a bench by name, failing on a run without a number
+# for one: $(call run_figures,folder,bench,log,figures,unit)
+run_figures = bad=0; \
+	for log in $(1)/spec/$(2)/*/$(3); do \
+	  test -f "$$log" || { echo "no run of $(2) in $(1)/spec/$(2)"; bad=1; continue; }; \
+	  awk -v wanted='$(4)' -v unit='$(5)' -v run="$$(basename $$(dirname $$log))" ' \
+	    $$2 == "=" { found[$$1] = $$3 } \
+	    END { count = split(wanted, names, " "); \
+	          for (i = 1; i <= count; i++) { \
+	            value = found[names[i]]; \
+	            if (value ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$$/) \
+	              printf "%-18s %-24s = %10s %s\n", run, names[i], value, unit; \
+	            else { printf "%-18s %-24s reads %s\n", run, names[i], value == "" ? "nothing" : value; bad = 1 } \
+	          } \
+	          exit bad }' "$$log" || bad=1; \
+	done; \
+	test $$bad = 0
+
+.PHONY: cal-figures model-figures
+
+CAL_SIM   = signoff sim $(CONFIG) cal --corner $(CORNER_NAME) --samples 2 --seed $(SEED) -j 2 --out $(CAL_RUN)
+MODEL_SIM = signoff sim $(CONFIG) model --corner $(CORNER_NAME) -j 3 --out $(MODEL_RUN)
+
+# Print each sample's figures even when a row fails, then keep signoff's
+# status. Call the figures inline, since make -n runs any line with $(MAKE).
 cal: corner-name cosim layout-draw
-	signoff sim $(CONFIG) cal --corner $(CORNER_NAME) --samples 2 --seed $(SEED) -j 2 --out $(BUILD)/cal/$(CORNER_NAME)_$(SEED)
+	@echo '$(CAL_SIM)'; $(CAL_SIM); \
+	status=$$?; { $(call run_figures,$(CAL_RUN),cal,run.log,$(CAL_FIGURES),nA); } || status=1; exit $$status
+
+cal-figures:
+	@$(call run_figures,$(CAL_RUN),cal,run.log,$(CAL_FIGURES),nA)
 
 # Block runs of the corner's three mismatch samples, the fit and the model's
 # spectra, about four CPU minutes
 model: corner-name model-build layout-draw
-	signoff sim $(CONFIG) model --corner $(CORNER_NAME) -j 3 --out $(BUILD)/model_runs/$(CORNER_NAME)
+	@echo '$(MODEL_SIM)'; $(MODEL_SIM); \
+	status=$$?; { $(call run_figures,$(MODEL_RUN),model,command.log,$(MODEL_FIGURES),dB); } || status=1; exit $$status
+
+model-figures:
+	@$(call run_figures,$(MODEL_RUN),model,command.log,$(MODEL_FIGURES),dB)
 
 agree: corner-name model-build layout-draw
 	signoff sim $(CONFIG) agree --corner $(CORNER_NAME) --out $(BUILD)/agree/$(CORNER_NAME)
@@ -185,14 +252,16 @@ model-clean:
 # ------------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------------
-# The datasheet and its plots read one sign-off run, named by RUN_NAME in the
-# text and in every title. Each plot fails alone when the run lacks its bench,
-# so make -k plots draws what the run holds.
+# The datasheet and its plots read one sign-off run, the folder DATASHEET_RUN,
+# named by RUN_NAME in the text and in every title, and write into DOC_DIR.
+# Give DOC_DIR=doc for the committed copy. The datasheet refuses a run without
+# every row. Each plot fails alone when the run lacks its bench, so make -k
+# plots draws what the run holds.
 
 DATASHEET_RUN    ?= $(BUILD)/signoff/jujac
 DATASHEET_CONFIG ?= $(CONFIG)
 DATASHEET_VALUES ?= $(DATASHEET_RUN)/spec/values.csv
-DOC_DIR          ?= $(ROOT)/doc
+DOC_DIR          ?= $(BUILD)/doc
 RUN_NAME         ?= signoff run of signoff/jujac.toml
 MODEL_FREQUENCY  ?=
 
@@ -264,10 +333,10 @@ $(foreach run,$(CROSSING_RUNS) ff_hot_low_supply/dc tt/dc,$(eval $(CROSSINGS_DIR
 $(CROSSINGS_DIR)/tt/dc_half_step.log: $(CROSSINGS_DIR)/dc_half_step.sp
 
 # Halve the dc deck's step bound, and stop if the deck no longer has one tran
-# line bounded at 50 ns
+# line bounded at 25 ns
 $(CROSSINGS_DIR)/dc_half_step.sp: $(ROOT)/benches/dc.sp
 	mkdir -p $(@D)
-	test "$$(grep -c '^tran .* 0 50n$$' $<)" = 1
-	sed -e '1s/.*/JUJAC dc levels with a 25 ns step bound, generated by make crossings from benches\/dc.sp/' \
-	    -e 's/^\(tran .* 0 \)50n$$/\125n/' $< > $@.part
+	test "$$(grep -c '^tran .* 0 25n$$' $<)" = 1
+	sed -e '1s/.*/JUJAC dc levels with a 12.5 ns step bound, generated by make crossings from benches\/dc.sp/' \
+	    -e 's/^\(tran .* 0 \)25n$$/\112.5n/' $< > $@.part
 	mv $@.part $@

@@ -2,6 +2,8 @@ JUJAC bias generator start-up against its operating point
 * ==============================================================================
 * bias.sp    Bias start-up after 1 us and 1 ms supply ramps
 * ==============================================================================
+.include cells/unit_array.spice
+
 .param ramp = 1u
 
 * ------------------------------------------------------------------------------
@@ -34,15 +36,25 @@ xload_pbc       vdd pbc vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=78.36 l=1    ad=
 xpark_held      held 0  pb  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ copier's park switch
 xhold           held vdd  sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                                        $ copier's stored gate
 
-* Unit array diode, two fingers in the cells' width bin, cascodes on. The
-* cells' main pairs and the array's bias sink add 1320 um2 of gate.
-xfeed_cascode_a iu_feed        vdd     diode_source_a 0  sky130_fd_pr__nfet_01v8  w=2.38  l=1   ad=0.6902 as=0.6902 pd=5.34   ps=5.34   $ array diode cascode
-xfeed_top_a     diode_source_a iu_feed diode_mid_a    0  sky130_fd_pr__nfet_01v8  w=4.795 l=20  ad=1.391  as=1.391  pd=10.17  ps=10.17  $ array diode finger
-xfeed_bot_a     diode_mid_a    iu_feed 0              0  sky130_fd_pr__nfet_01v8  w=4.795 l=20  ad=1.391  as=1.391  pd=10.17  ps=10.17  $ array diode finger
-xfeed_cascode_b iu_feed        vdd     diode_source_b 0  sky130_fd_pr__nfet_01v8  w=2.38  l=1   ad=0.6902 as=0.6902 pd=5.34   ps=5.34   $ array diode cascode
-xfeed_top_b     diode_source_b iu_feed diode_mid_b    0  sky130_fd_pr__nfet_01v8  w=4.795 l=20  ad=1.391  as=1.391  pd=10.17  ps=10.17  $ array diode finger
-xfeed_bot_b     diode_mid_b    iu_feed 0              0  sky130_fd_pr__nfet_01v8  w=4.795 l=20  ad=1.391  as=1.391  pd=10.17  ps=10.17  $ array diode finger
-xload_iu_feed   0              iu_feed 0              0  sky130_fd_pr__nfet_01v8  w=66    l=20  ad=19.14  as=19.14  pd=132.58 ps=132.58 $ unit cell pairs
+* ------------------------------------------------------------------------------
+* Unit array
+* ------------------------------------------------------------------------------
+* The array loads iu_feed with its own diode, cascode and trim bias, as in the
+* core. Cells 0 to 2 steer to outp and 3 to 6 to outn at mid-scale trim, as in
+* conversion. vfeed reads the feed current, since the extracted array's
+* devices are renumbered.
+vfeed      iu_feed  iu_array  0
+xunits     vdd 0 vdd vdd vdd 0 0 0 0
++ 0 0 0 vdd vdd vdd vdd
++ 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
++ 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
++ 0 0 0 0 0 0 0 0
++ outp outn cal_bus iu_array  unit_array
+
+* integ1's inputs, which come up with the rail
+voutp      outp     0      dc 1.0   pwl(0 0 {ramp} 1.0)
+voutn      outn     0      dc 1.0   pwl(0 0 {ramp} 1.0)
+xbus       cal_bus  cal_bus  vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copier's input diode
 
 .control
 * a failed operating point must fail, not turn into a transient
@@ -52,10 +64,10 @@ set failed = 0
 * ------------------------------------------------------------------------------
 * Operating point at full supply
 * ------------------------------------------------------------------------------
-save v(nb) v(nbc) v(pb) v(pbc) v(iu_feed) v(xbias.su) @m.xfeed_cascode_a.msky130_fd_pr__nfet_01v8[id] @m.xfeed_cascode_b.msky130_fd_pr__nfet_01v8[id]
+save v(nb) v(nbc) v(pb) v(pbc) v(iu_feed) v(xbias.su) vfeed#branch v(xunits.ncas) v(xunits.ntrim)
 op
 if $sim_status = 0
-  let feed_na = 1e9*(@m.xfeed_cascode_a.msky130_fd_pr__nfet_01v8[id] + @m.xfeed_cascode_b.msky130_fd_pr__nfet_01v8[id])
+  let feed_na = 1e9*vfeed#branch
   let nb_v = v(nb)
   let nbc_v = v(nbc)
   let pb_v = v(pb)
@@ -72,6 +84,15 @@ if $sim_status = 0
   let kick_gate_mv = 1000*v(xbias.su)
   echo "kick_gate_mv = $&kick_gate_mv"
   set op_values = ( $&nb_v $&nbc_v $&pb_v $&pbc_v $&iu_feed_v $&feed_na )
+
+  * The array's cascode and trim gates, outside the row, since ntrim takes
+  * about 390 us after a ramp to come within 2 mV
+  let ncas_v = v(xunits.ncas)
+  let ntrim_v = v(xunits.ntrim)
+  echo "ncas_v_op = $&ncas_v"
+  echo "ntrim_v_op = $&ntrim_v"
+  set ncas_op = "$&ncas_v"
+  set ntrim_op = "$&ntrim_v"
 else
   echo "operating point failed"
   set failed = 1
@@ -86,7 +107,7 @@ foreach case 1u 1m
   alterparam ramp = $case
   reset
   optran 1 1 1 0 10u 0
-  save v(nb) v(nbc) v(pb) v(pbc) v(iu_feed) @m.xfeed_cascode_a.msky130_fd_pr__nfet_01v8[id] @m.xfeed_cascode_b.msky130_fd_pr__nfet_01v8[id]
+  save v(nb) v(nbc) v(pb) v(pbc) v(iu_feed) vfeed#branch v(xunits.ncas) v(xunits.ntrim)
   let ramp_s = $case
   let stop_s = ramp_s + 50u
   let bound_s = ramp_s/20
@@ -98,7 +119,7 @@ foreach case 1u 1m
   tran 10n $stop 0 $bound
   let last = length(time) - 1
   if $sim_status = 0 & time[last] > 0.999*$stop
-    let feed = @m.xfeed_cascode_a.msky130_fd_pr__nfet_01v8[id] + @m.xfeed_cascode_b.msky130_fd_pr__nfet_01v8[id]
+    let feed = vfeed#branch
     let feed_na = 1e9*feed[last]
     let nb_v = v(nb)[last]
     let nbc_v = v(nbc)[last]
@@ -121,6 +142,10 @@ foreach case 1u 1m
     echo "iu_feed_v_ramp_$case = $&iu_feed_v"
     echo "iu_feed_na_ramp_$case = $&feed_na"
     echo "settle_us_ramp_$case = $&settle_us"
+    let ncas_from_op_mv = 1000*(v(xunits.ncas)[last] - $ncas_op)
+    let ntrim_from_op_mv = 1000*(v(xunits.ntrim)[last] - $ntrim_op)
+    echo "ncas_mv_from_op_ramp_$case = $&ncas_from_op_mv"
+    echo "ntrim_mv_from_op_ramp_$case = $&ntrim_from_op_mv"
     set ramp_$case = ( $&nb_v $&nbc_v $&pb_v $&pbc_v $&iu_feed_v $&feed_na )
   else
     echo "transient after the $case ramp failed"

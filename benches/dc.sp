@@ -13,7 +13,11 @@ vdd        vdd      0      {vdd}
 iref       vdd      iref   1u
 rref       iref     0      1g
 cref       iref     0      1p
-vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n 971.56n 1953.125n)
+* Give each 5 ns edge a timepoint every 0.5 ns through its middle, where the
+* flash buffer switches. At the solver's own 1 ns steps there, idle flash
+* latches flipped at the falling edge (doc/failures.md, section 2).
+vclk       clk_src  0      pwl(0n 0 1n {0.2*vdd} 1.5n {0.3*vdd} 2n {0.4*vdd} 2.5n {0.5*vdd} 3n {0.6*vdd} 3.5n {0.7*vdd} 4n {0.8*vdd} 5n {vdd}
++                             976.56n {vdd} 977.56n {0.8*vdd} 978.06n {0.7*vdd} 978.56n {0.6*vdd} 979.06n {0.5*vdd} 979.56n {0.4*vdd} 980.06n {0.3*vdd} 980.56n {0.2*vdd} 981.56n 0 1953.125n 0) r=0
 rclk       clk_src  clk    1k
 
 * cal released at the falling edge of cycle 4
@@ -52,12 +56,23 @@ ccmp       cmp      0      5f
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
 
-* Bound the step at 50 ns. Unbounded, trap grows it to the print step and the
-* flash latches codes that are not thermometer codes; at 100 ns its ringing
-* still flipped latches between clock edges in 1 to 4 of 760 dc cycles at tt.
-tran 244.140625n 1484.375u 0 50n
-linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
-wrdata dc_samples.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
+* Bound the step at 25 ns. Unbounded, trap grows it to the print step and the
+* flash latches codes that are not thermometer codes. At 50 ns one latch at tt
+* was left half way between levels for 260 ns and its cycle read undecided
+* (doc/failures.md, section 2).
+tran 244.140625n 1484.375u 0 25n
+
+* Latch outputs at their own timepoints, for the end-of-cycle read and the
+* time of every change
+set wr_singlescale
+set wr_vecnames
+wrdata dc_latch.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+unset wr_singlescale
+unset wr_vecnames
+
+* Input monitor, 8 samples a cycle
+linearize v(monitor)
+wrdata dc_samples.txt v(monitor)
 
 * CPU time of the analysis
 rusage time > rusage.txt

@@ -3,7 +3,9 @@ Latch bench: one detector at the middle threshold and its latch
 * latch.sp    Detector and latch decision 250 ns after a 50 nA step
 * ==============================================================================
 .include cells/detector.spice
+.include cells/clock_phases.spice
 .include cells/latch.spice
+.include cells/flash.spice
 
 .param period = 1953.125n
 .param edge0  = 100n
@@ -11,6 +13,8 @@ Latch bench: one detector at the middle threshold and its latch
 .param step_b = {edge0 + 6*period - 250n}
 .param fall_a = {edge0 + 7.5*period + 2.5n}
 .param fall_b = {edge0 + 8.5*period + 2.5n}
+.param race_up   = {edge0 + 3*period + 300n}
+.param race_down = {edge0 + 6*period + 300n}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -50,7 +54,7 @@ vref      ref_o   in      0
 * Detector and latch
 * ------------------------------------------------------------------------------
 xdet      vdd vss in det nb pb                detector
-xlatch    vdd vss det clk rst q qb            latch
+xlatch    vdd vss det pm pmb ps psb rst q qb  latch
 cq        q       vss     20f   $ unit cell steering
 cqb       qb      vss     20f   $ unit cell steering
 
@@ -75,11 +79,11 @@ cw_edge1  edge_d1  vss     2f    $ wire
 cw_edge2  edge_d2  vss     2f    $ wire
 cw_edge3  edge_d3  vss     2f    $ wire
 cw_edge4  edge_d4  vss     2f    $ wire
-xedge0    vdd vss edge_d0 clk rst edge_q0 edge_qb0  latch
-xedge1    vdd vss edge_d1 clk rst edge_q1 edge_qb1  latch
-xedge2    vdd vss edge_d2 clk rst edge_q2 edge_qb2  latch
-xedge3    vdd vss edge_d3 clk rst edge_q3 edge_qb3  latch
-xedge4    vdd vss edge_d4 clk rst edge_q4 edge_qb4  latch
+xedge0    vdd vss edge_d0 pm pmb ps psb rst edge_q0 edge_qb0  latch
+xedge1    vdd vss edge_d1 pm pmb ps psb rst edge_q1 edge_qb1  latch
+xedge2    vdd vss edge_d2 pm pmb ps psb rst edge_q2 edge_qb2  latch
+xedge3    vdd vss edge_d3 pm pmb ps psb rst edge_q3 edge_qb3  latch
+xedge4    vdd vss edge_d4 pm pmb ps psb rst edge_q4 edge_qb4  latch
 cedge0    edge_q0  vss     20f   $ unit cell steering
 cedge1    edge_q1  vss     20f   $ unit cell steering
 cedge2    edge_q2  vss     20f   $ unit cell steering
@@ -92,16 +96,56 @@ cedgeb3   edge_qb3 vss     20f   $ unit cell steering
 cedgeb4   edge_qb4 vss     20f   $ unit cell steering
 
 * ------------------------------------------------------------------------------
+* Decisions that change while the clock is high
+* ------------------------------------------------------------------------------
+* The whole flash, its clock buffer and seven latches, clocked as the modulator
+* clocks it. Every detector input sinks the same current, stepped 300 ns after
+* a rising edge from 700 to 1500 nA and back, so detectors 2 to 5 change their
+* decision half a period before the falling edge, both ways. Each q must move
+* only after the next rising edge.
+irace0    in_race0 vss    pwl(0 700n {race_up} 700n {race_up+5n} 1500n {race_down} 1500n {race_down+5n} 700n)
+irace1    in_race1 vss    pwl(0 700n {race_up} 700n {race_up+5n} 1500n {race_down} 1500n {race_down+5n} 700n)
+irace2    in_race2 vss    pwl(0 700n {race_up} 700n {race_up+5n} 1500n {race_down} 1500n {race_down+5n} 700n)
+irace3    in_race3 vss    pwl(0 700n {race_up} 700n {race_up+5n} 1500n {race_down} 1500n {race_down+5n} 700n)
+irace4    in_race4 vss    pwl(0 700n {race_up} 700n {race_up+5n} 1500n {race_down} 1500n {race_down+5n} 700n)
+irace5    in_race5 vss    pwl(0 700n {race_up} 700n {race_up+5n} 1500n {race_down} 1500n {race_down+5n} 700n)
+irace6    in_race6 vss    pwl(0 700n {race_up} 700n {race_up+5n} 1500n {race_down} 1500n {race_down+5n} 700n)
+xrace     vdd vss in_race0 in_race1 in_race2 in_race3 in_race4 in_race5 in_race6 clk_race rst
++         race_q0 race_q1 race_q2 race_q3 race_q4 race_q5 race_q6
++         race_qb0 race_qb1 race_qb2 race_qb3 race_qb4 race_qb5 race_qb6 nb pb pbc  flash
+crace_q0  race_q0  vss    20f   $ unit cell steering
+crace_q1  race_q1  vss    20f   $ unit cell steering
+crace_q2  race_q2  vss    20f   $ unit cell steering
+crace_q3  race_q3  vss    20f   $ unit cell steering
+crace_q4  race_q4  vss    20f   $ unit cell steering
+crace_q5  race_q5  vss    20f   $ unit cell steering
+crace_q6  race_q6  vss    20f   $ unit cell steering
+crace_qb0 race_qb0 vss    20f   $ unit cell steering
+crace_qb1 race_qb1 vss    20f   $ unit cell steering
+crace_qb2 race_qb2 vss    20f   $ unit cell steering
+crace_qb3 race_qb3 vss    20f   $ unit cell steering
+crace_qb4 race_qb4 vss    20f   $ unit cell steering
+crace_qb5 race_qb5 vss    20f   $ unit cell steering
+crace_qb6 race_qb6 vss    20f   $ unit cell steering
+
+* ------------------------------------------------------------------------------
 * Clock and reset
 * ------------------------------------------------------------------------------
 vclk      clk_src vss     pulse(0 {vdd} {edge0} 5n 5n {period/2-5n} {period})
 rclk      clk_src clk     1k
 cw_clk    clk     vss     5f    $ wire
+* the lone latches' phases, from the flash's generator
+xphases   vdd vss clk pm pmb ps psb  clock_phases
+
+* the flash's own clock line, as the modulator drives it
+rclk_race clk_src clk_race 1k
 * release reset at the second falling edge
 vrst      rst     vss     pwl(0 {vdd} {edge0+1.5*period} {vdd} {edge0+1.5*period+5n} 0)
 
 .control
 save vdd in det q qb clk i(vref) i(vsink) edge_q0 edge_q1 edge_q2 edge_q3 edge_q4
+save race_q0 race_q1 race_q2 race_q3 race_q4 race_q5 race_q6
+save race_qb0 race_qb1 race_qb2 race_qb3 race_qb4 race_qb5 race_qb6
 * step times match step_a and step_b above
 let step_a = 7662.5e-9
 let step_b = 11568.75e-9
@@ -177,6 +221,9 @@ echo "falling_edge_glitch_mv = $&glitch_mv"
 echo "rest_voltage_mv = $&rest"
 echo "crossing_ns = $&cross"
 echo "clock_to_q_ns = $&clock_q"
+
+* every output of the flash at its own timepoints, for jujac.latch
+wrdata race_samples.txt race_q0 race_q1 race_q2 race_q3 race_q4 race_q5 race_q6 race_qb0 race_qb1 race_qb2 race_qb3 race_qb4 race_qb5 race_qb6
 
 * CPU time of the analysis
 rusage time > rusage.txt

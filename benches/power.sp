@@ -14,7 +14,11 @@ vdd        vdd      0      pwl(0 0 10u {vdd})
 iref       vdd      iref   pwl(0 0 10u 1u)
 rref       iref     0      1g
 cref       iref     0      1p
-vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n 971.56n 1953.125n)
+* Give each 5 ns edge a timepoint every 0.5 ns through its middle, where the
+* flash buffer switches. At the solver's own 1 ns steps there, idle flash
+* latches flipped at the falling edge (doc/failures.md, section 2).
+vclk       clk_src  0      pwl(0n 0 1n {0.2*vdd} 1.5n {0.3*vdd} 2n {0.4*vdd} 2.5n {0.5*vdd} 3n {0.6*vdd} 3.5n {0.7*vdd} 4n {0.8*vdd} 5n {vdd}
++                             976.56n {vdd} 977.56n {0.8*vdd} 978.06n {0.7*vdd} 978.56n {0.6*vdd} 979.06n {0.5*vdd} 979.56n {0.4*vdd} 980.06n {0.3*vdd} 980.56n {0.2*vdd} 981.56n 0 1953.125n 0) r=0
 rclk       clk_src  clk    1k
 vcal       cal_src  0      pwl(0 0 1u {vdd} 16.6015u {vdd} 16.6065u 0)
 rcal       cal_src  cal    1k

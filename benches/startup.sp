@@ -14,7 +14,11 @@ vdd        vdd      0      pwl(0 0 10u {vdd})
 iref       vdd      iref   pwl(0 0 10u 1u)
 rref       iref     0      1g
 cref       iref     0      1p
-vclk       clk_src  0      pulse(0 {vdd} 0 5n 5n 971.56n 1953.125n)
+* Give each 5 ns edge a timepoint every 0.5 ns through its middle, where the
+* flash buffer switches. At the solver's own 1 ns steps there, idle flash
+* latches flipped at the falling edge (doc/failures.md, section 2).
+vclk       clk_src  0      pwl(0n 0 1n {0.2*vdd} 1.5n {0.3*vdd} 2n {0.4*vdd} 2.5n {0.5*vdd} 3n {0.6*vdd} 3.5n {0.7*vdd} 4n {0.8*vdd} 5n {vdd}
++                             976.56n {vdd} 977.56n {0.8*vdd} 978.06n {0.7*vdd} 978.56n {0.6*vdd} 979.06n {0.5*vdd} 979.56n {0.4*vdd} 980.06n {0.3*vdd} 980.56n {0.2*vdd} 981.56n 0 1953.125n 0) r=0
 rclk       clk_src  clk    1k
 cclk       clk      0      10f   $ wire
 
@@ -73,8 +77,17 @@ let integ1_state_mv = 1000*integ1_at_done
 let integ2_state_mv = 1000*integ2_at_done
 echo "integ1_state_mv = $&integ1_state_mv"
 echo "integ2_state_mv = $&integ2_state_mv"
-linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(cal)
-wrdata startup_samples.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(cal)
+* Latch outputs at their own timepoints, for the end-of-cycle read and the
+* time of every change
+set wr_singlescale
+set wr_vecnames
+wrdata startup_latch.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+unset wr_singlescale
+unset wr_vecnames
+
+* Calibration line, 8 samples a cycle
+linearize v(cal)
+wrdata startup_samples.txt v(cal)
 
 * CPU time of the analysis
 rusage time > rusage.txt

@@ -49,24 +49,25 @@ xdata3_p     data3     det3     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=
 xdata3_n     data3     det3     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum
 
 * ------------------------------------------------------------------------------
-* Clock buffer
+* Clock buffer and phases
 * ------------------------------------------------------------------------------
 xclk1_p      clk1      clk      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ minimum, squares the 5 ns edge
 xclk1_n      clk1      clk      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum
-xclk2_p      clkbuf    clk1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ seven latch clock inputs
-xclk2_n      clkbuf    clk1     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ seven latch clock inputs
+xclk2_p      clkbuf    clk1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ minimum, drives the phase generator alone
+xclk2_n      clkbuf    clk1     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum
+xphases      vdd vss clkbuf pm pmb ps psb  clock_phases
 
 * ------------------------------------------------------------------------------
 * Latches
 * ------------------------------------------------------------------------------
 * swap outputs where the data is inverted, so reset gives q0 to q3 high
-xlatch0     vdd vss data0 clkbuf rst qb0 q0  latch
-xlatch1     vdd vss data1 clkbuf rst qb1 q1  latch
-xlatch2     vdd vss data2 clkbuf rst qb2 q2  latch
-xlatch3     vdd vss data3 clkbuf rst qb3 q3  latch
-xlatch4     vdd vss det4 clkbuf rst q4 qb4  latch
-xlatch5     vdd vss det5 clkbuf rst q5 qb5  latch
-xlatch6     vdd vss det6 clkbuf rst q6 qb6  latch
+xlatch0     vdd vss data0 pm pmb ps psb rst qb0 q0  latch
+xlatch1     vdd vss data1 pm pmb ps psb rst qb1 q1  latch
+xlatch2     vdd vss data2 pm pmb ps psb rst qb2 q2  latch
+xlatch3     vdd vss data3 pm pmb ps psb rst qb3 q3  latch
+xlatch4     vdd vss det4  pm pmb ps psb rst q4 qb4  latch
+xlatch5     vdd vss det5  pm pmb ps psb rst q5 qb5  latch
+xlatch6     vdd vss det6  pm pmb ps psb rst q6 qb6  latch
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -97,5 +98,5 @@ cw_ref4_x   ref4_x     vss  2f   $ wire
 cw_ref5_x   ref5_x     vss  2f   $ wire
 cw_ref6_x   ref6_x     vss  2f   $ wire
 cw_clk1     clk1       vss  2f   $ wire
-cw_clkbuf   clkbuf     vss  15f  $ wire, runs along seven latches
+cw_clkbuf   clkbuf     vss  2f   $ wire
 .ends flash

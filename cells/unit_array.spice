@@ -26,14 +26,14 @@ xcell7  vdd vss vss vss vss vss vss vss vdd sel7 outp outn cal_bus iu_feed ncas 
 * Array diode
 * ------------------------------------------------------------------------------
 * Make the replica of two fingers in the width bin of a cell's main pair. Each
-* finger is 4.73/4 of the pair, which puts a cell at code 16 near 423 nA static
-* at tt: the loop loses 0.5% to 2.4% of Iu in the steering edges from tt to
-* ff_hot, and 4.795 left the mean code at ff_hot 1.05% off at +1.5 uA.
-xdiode_top0      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.73  l=20    ad=1.372 as=1.372 pd=10.04 ps=10.04 $ two fingers carry 1 uA
-xdiode_bot0      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.73  l=20    ad=1.372 as=1.372 pd=10.04 ps=10.04 $ two fingers carry 1 uA
+* finger is 4.77/4 of the pair, which puts a cell at code 16 at 420 nA static
+* at tt (extracted). Draw the width on the 0.01 um grid, since the generator
+* centres each finger and rounds 4.765 up to 4.77.
+xdiode_top0      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.77  l=20    ad=1.383 as=1.383 pd=10.12 ps=10.12 $ two fingers carry 1 uA, W for 420 nA a cell
+xdiode_bot0      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.77  l=20    ad=1.383 as=1.383 pd=10.12 ps=10.12 $ two fingers carry 1 uA, W for 420 nA a cell
 xdiode_cascode0  iu_feed ncas diode_source vss  sky130_fd_pr__nfet_01v8      w=2.38  l=1     ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ cell cascode density
-xdiode_top1      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.73  l=20    ad=1.372 as=1.372 pd=10.04 ps=10.04 $ two fingers carry 1 uA
-xdiode_bot1      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.73  l=20    ad=1.372 as=1.372 pd=10.04 ps=10.04 $ two fingers carry 1 uA
+xdiode_top1      diode_source iu_feed diode_mid vss sky130_fd_pr__nfet_01v8      w=4.77  l=20    ad=1.383 as=1.383 pd=10.12 ps=10.12 $ two fingers carry 1 uA, W for 420 nA a cell
+xdiode_bot1      diode_mid iu_feed vss vss      sky130_fd_pr__nfet_01v8      w=4.77  l=20    ad=1.383 as=1.383 pd=10.12 ps=10.12 $ two fingers carry 1 uA, W for 420 nA a cell
 xdiode_cascode1  iu_feed ncas diode_source vss  sky130_fd_pr__nfet_01v8      w=2.38  l=1     ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ cell cascode density
 
 * ------------------------------------------------------------------------------

@@ -423,3 +423,158 @@ of commit d2dfaa1, the others from the signoff sim run they name.
        nothing (427.5 nA both ways), and one cell toggling each cycle through
        a latch loses 0.33% of its charge, the same at tt and ff_hot.
      - agree bench (CI): 0.11%, 0.11% and 1.45% of full scale at tt, ss_cold and ff_hot.
+
+5. Review of the quantizer's timing and the benches
+---------------------------------------------------
+
+The review of commit 6150514 traced the model's disagreement at ff_hot to the
+flash, whose outputs moved at the falling clock edge, and tried the benches
+and targets as a new user would. The cases found, their fixes and the run
+that covers each are listed in the following table. Figures marked CI come
+from the CI run named in the README, the others from the signoff sim run or
+probe they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 5.1
+     - At ff_hot the flash outputs moved half a period early at the falling
+       clock edge (30 of q5's 185 changes at 0.502 of the period in the
+       review's hold at +1.5 uA), so the code a register reads disagreed
+       with the charge fed back and the dc bench's mean code depended on
+       where in the cycle it was read.
+     - High
+     - The cause is the integration, not a race in the latch. The bench's
+       5 ns clock ramp crossed the flash buffer's threshold inside a solver
+       step of about 1 ns, and the timepoint there held a latch's master
+       node half way to the new data with both its pass gates shut. Every
+       whole-modulator deck now gives each clock edge a timepoint every
+       0.5 ns through its middle, on the same 5 ns ramp.
+     - Probe of the dc deck at +1.5 uA, 250 us at ff_hot (schematic with
+       the extracted array): 23 changes at 0.500 of the period before, none
+       after. dc bench rows dc_mid_cycle, ramp_mid_cycle and
+       startup_mid_cycle (case 5.3).
+   * - 5.2
+     - The latch's master and slave were open together for one inverter
+       delay at each clock edge, and its keepers were weakened (l=1) to lose
+       that fight.
+     - Medium
+     - The flash's clock_phases generator gives the seven latches master
+       and slave phases that cannot overlap at any edge rate or corner. The
+       keepers are full strength, and q and qb leave the slave loop through
+       one inverter each.
+     - Latch bench, race case (row latch_race): decisions made 300 ns after
+       a rising edge through the whole flash, both ways, move q only after
+       the next rising edge at tt, ss_cold, ff_hot and ff 1.7 V 70 C, with q
+       and qb 0.04 to 0.18 ns apart against 0.85 ns before (signoff sim,
+       schematic). The case held on the old latch at ff_hot too (section 2
+       of the failures record).
+   * - 5.3
+     - The whole-modulator benches read each cycle's code half a period
+       after its rising edge, just before the falling edge, which hid the
+       changes of case 5.1.
+     - High
+     - Each deck writes the latch outputs at their own timepoints, and each
+       code is read 2 ns before the next rising edge. The dc, ramp and
+       start-up benches print mid_cycle_changes, the changes in their
+       windows outside the first fifth of a period, held to 0 by rows of
+       the project's own.
+     - tests/test_measure.py. dc, ramp and start-up benches (CI).
+   * - 5.4
+     - Other late changes. Before the fixes the dc and ramp benches at tt
+       each held 8 latch changes between edges, and the ramp 2 cycles that
+       were not thermometer codes (signoff sim, read at the end of the
+       cycle).
+     - High
+     - Partly. The latch mend and the timepoints of case 5.1 end the
+       changes at the falling edge, and the dc bench bounds its step at
+       25 ns. One or two changes a record remain, each a latch's state moved
+       inside one long solver step with its slave shut, and rows
+       dc_mid_cycle and startup_mid_cycle stand in signoff/pending.
+     - dc bench, scratch copies at 25 ns, trtol 3 and itl4 4 at tt and
+       ff_hot, ramp at tt (0 changes), start-up at three corners (signoff
+       sim, schematic with the extracted array), and the CI run.
+   * - 5.5
+     - The q and qb skew against the unit cell's dump window and both-on
+       overlap, the headroom of the cell at the loop's output level, and the
+       layout couplings of the drawn array.
+     - Medium
+     - The skew is 0.04 to 0.18 ns with the mended latch (case 5.2), a
+       charge of at most 0.01% of Iu times the period for each change. The
+       headroom holds (failures record, section 4). The couplings do not:
+       each cell's q track couples 18.2 fF to the shared cascode gate ncas,
+       so every change of one cell moves the others' charge by 0.24% of Iu
+       times the period and its own by 1.1% to 1.4%, in the sign of the
+       change (open, failures record section 8).
+     - DC deck of the extracted array at 0.8 to 1.5 V at the three corners,
+       and a transient deck toggling cell 0 at tt and ff_hot (signoff sim,
+       extracted array).
+   * - 5.6
+     - Held levels were judged by one 128-cycle window each.
+     - Medium
+     - make hold holds six levels for three windows each, every level
+       reached by a ramp from another and 0 uA from two, and writes
+       doc/hold.md.
+     - make hold (doc/hold.md, signoff sim, schematic with the extracted
+       array): every window within 0.064%, 0.271% and 0.287% of full scale
+       at tt, ss_cold and ff_hot against the 0.5% aim, with 0, 1 and 6
+       changes between edges.
+   * - 5.7
+     - The array diode had been narrowed to 4.73 um for the dc bench's high
+       reading at ff_hot, which case 5.1 made.
+     - Medium
+     - The diode fingers are 4.77 um, the generator's grid point nearest
+       420 nA at code 16 at tt.
+     - Trim-step bench (signoff sim, extracted array): 419.93, 416.96 and
+       423.65 nA at tt, ss_cold and ff_hot, steps 0.113% to 0.165% of Iu.
+   * - 5.8
+     - The model bench fitted integ1's leak pole at 244 to 313 Hz at
+       ff_hot, against 143.3 Hz in the integ bench.
+     - Low
+     - None in the circuit. The model bench fits mismatch samples and the
+       integ bench runs nominal devices. On the same devices they agree, and
+       the model bench prints both integrators' poles of each sample.
+     - integ bench and the model's loop deck at ff_hot (schematic with the
+       extracted array): 143.07 Hz nominal in both, 245.9, 260.1 and 312.3
+       Hz in the three samples in both. tests/test_model.py.
+   * - 5.9
+     - model_agreement missed at ff_hot (1.45% of full scale).
+     - High
+     - Cases 5.1, 5.2 and 5.7.
+     - agree bench at ff_hot (signoff sim): 0.11% of full scale, and the CI
+       run at the three corners.
+   * - 5.10
+     - The bias bench loaded bias_gen with a copy of the array diode whose
+       cascode gates sat at vdd, not with the array's own bias branches.
+     - Medium
+     - The bench places the extracted unit array at mid-scale trim.
+     - Bias bench (signoff sim, schematic bias_gen with the extracted
+       array): 0.074, 0.064 and 0.084 mV at tt, ss_cold and ff_hot, against
+       0 mV with the old load. ntrim still stands 197 to 320 mV below its
+       operating point 50 us after a 1 us ramp, which no row reads.
+   * - 5.11
+     - make sim, make cal and make model printed only the worst figure or a
+       range, and SEED=abc was refused only after the build.
+     - Low
+     - Each level, each ramp window, each unit current before and after
+       trim in nA and each sample's SNDR and SFDR are printed by name, and
+       SEED is checked before anything is built.
+     - tests/test_datasheet.py. make cal at tt, seed 1 (signoff sim, two
+       samples, residuals 0.113% and 0.097%), make model at tt (model, SNDR
+       76.77, 81.10 and 75.85 dB).
+   * - 5.12
+     - make datasheet on a run without every row wrote over
+       doc/datasheet.md with rows marked not run, and its error named no
+       command that makes a run.
+     - Medium
+     - The datasheet refuses a run that lacks a row of the specification,
+       names make signoff, and writes into build/doc unless DOC_DIR is
+       given. The README names DATASHEET_RUN, RUN_NAME and DOC_DIR as the
+       Makefile reads them.
+     - tests/test_datasheet.py.

@@ -19,8 +19,7 @@ INPUT_POINTS  = ((0.0, 0.0), (15.625e-6, 0.0), (31.25e-6, -1.5e-6), (296.875e-6,
 
 def transistors(folder, header, netlist, vdd):
     run_folder, figures = spice.run("benches/agree.sp", folder, header, netlist)
-    rows = measure.read_columns(run_folder / "agree_samples.txt", measure.CELLS + 1)
-    codes, inputs = measure.cycle_samples(rows, vdd)
+    codes, inputs, _, _ = measure.read_record(run_folder, "agree", vdd)
     windows = measure.level_windows(inputs)
     found = tuple(round(level, 6) for _, level in windows)
     if found != LEVELS_UA:

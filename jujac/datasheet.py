@@ -14,8 +14,8 @@ from pathlib import Path
 CONFIG    = Path("signoff/jujac.toml")
 VALUES    = Path("build/signoff/jujac/spec/values.csv")
 PENDING   = Path("signoff/pending")
-PLOTS     = Path("doc")
-OUTPUT    = Path("doc/datasheet.md")
+PLOTS     = Path("build/doc")
+OUTPUT    = Path("build/doc/datasheet.md")
 GENERATOR = "jujac/datasheet.py"
 
 BAND_HZ      = 2e3
@@ -157,6 +157,11 @@ def read_values(path, config):
             raise DatasheetError(f"{place}: value {text!r} is not finite")
         values.setdefault(name, []).append(Value(where, value, NETLISTS[netlist]))
     return values
+
+
+def missing_rows(config, values):
+    """Rows of the specification, stretch rows too, that the run holds no value of."""
+    return [row.name for row in config.rows if not values.get(row.name)]
 
 
 def read_pending(path):
@@ -419,10 +424,18 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         config = read_config(options.config)
+        make_run = f"`make signoff` (signoff run {options.config})"
         values = {}
         for path in options.values:
+            if not Path(path).is_file():
+                raise DatasheetError(f"{path} does not exist. Make a run with {make_run}")
             for name, found in read_values(path, config).items():
                 values.setdefault(name, []).extend(found)
+
+        # Refuse a part of a run, which would list its other rows as not run
+        if missing := missing_rows(config, values):
+            raise DatasheetError(f"the run lacks {len(missing)} of the {len(config.rows)} rows of the specification "
+                                 f"({', '.join(missing)}). Make a whole run with {make_run}")
         text = datasheet(config, values, read_pending(options.pending),
                          options.run, options.plots, options.output)
         part = Path(options.output + ".part")

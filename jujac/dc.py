@@ -1,6 +1,8 @@
 # ==============================================================================
-# dc.py    Figures of the dc bench from its latch samples
+# dc.py    Figures of the dc bench from its latch record
 # ==============================================================================
+
+import sys
 
 from jujac import measure
 
@@ -13,11 +15,20 @@ def level_name(input_ua):
     return f"mean_code_{sign}{abs(input_ua):g}ua".replace(".", "p")
 
 
-def figures(codes, inputs, vdd, thermometer):
+def checked_windows(inputs):
     windows = measure.level_windows(inputs)
     found = tuple(round(level, 6) for _, level in windows)
     if found != LEVELS_UA:
         raise measure.MeasurementError(f"levels {found} in the record, expected {LEVELS_UA}")
+    return windows
+
+
+def window_starts(inputs, vdd):
+    return [start for start, _ in checked_windows(inputs)]
+
+
+def figures(codes, inputs, vdd, thermometer):
+    windows = checked_windows(inputs)
     result, inner, outer, seen = {}, [], [], []
     for start, level in windows:
         mean = measure.mean_code(codes, start)
@@ -34,5 +45,37 @@ def figures(codes, inputs, vdd, thermometer):
     return result
 
 
+# ------------------------------------------------------------------------------
+# Summary of a run
+# ------------------------------------------------------------------------------
+
+def summary(log):
+    """Mean code and error of each level, as the post script of a run printed them."""
+    names = [level_name(level) for level in LEVELS_UA]
+    values = measure.read_figures(log, names + ["mid_cycle_changes", "bubble_cycles"])
+    lines = [f"{'Level, uA':>10} {'Mean code':>10} {'Ideal':>8} {'Error, % FS':>12}"]
+    for level, name in zip(LEVELS_UA, names):
+        mean = values[name]
+        lines.append(f"{level:>10.2f} {mean:>10.5f} {measure.ideal_code(level):>8.4f} "
+                     f"{measure.error_pct(mean, level):>12.3f}")
+    lines.append(f"mid_cycle_changes = {values['mid_cycle_changes']:g}, bubble_cycles = {values['bubble_cycles']:g}")
+    return "\n".join(lines)
+
+
+def main(arguments):
+    if arguments[:1] == ["summary"] and len(arguments) == 2:
+        try:
+            print(summary(arguments[1]))
+        except (OSError, measure.MeasurementError) as error:
+            print(f"dc summary failed: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if arguments:
+        print("usage: python3 -m jujac.dc [summary POST_LOG]", file=sys.stderr)
+        return 2
+    measure.run_post("dc", figures, window_starts)
+    return 0
+
+
 if __name__ == "__main__":
-    measure.run_post("dc_samples.txt", figures, "dc")
+    sys.exit(main(sys.argv[1:]))

@@ -1,9 +1,11 @@
 # ==============================================================================
-# measure.py    Mean codes and windows from sampled latch outputs
+# measure.py    Mean codes and windows from latch output records
 # ==============================================================================
 
+import bisect
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +17,11 @@ WINDOW_CYCLES   = 128
 STEP_UA         = 1.0
 RECOVERY_CYCLES = 16
 RECOVERY_CODE   = 0.25
+PERIOD_S        = 1953.125e-9
+READ_LEAD_S     = 2e-9          # before the clock source starts to rise
+EDGE_FRACTION   = 0.2
+LATCH_NAMES     = tuple(f"v(q{cell})" for cell in range(CELLS))
+FIGURE          = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class MeasurementError(Exception):
@@ -47,36 +54,114 @@ def read_columns(path, count):
     return rows
 
 
-def cycle_samples(rows, vdd):
-    """Code and input of each clock cycle, read half a period after its rising edge.
+def read_latch(path):
+    """Times and q0 to q6 of a wrdata file written with wr_singlescale and wr_vecnames."""
+    times, levels = [], []
+    with open(path) as handle:
+        header = handle.readline().split()
+        if tuple(header) != ("time",) + LATCH_NAMES:
+            raise MeasurementError(f"{path}: header {' '.join(header) or 'missing'}, expected time and q0 to q6")
+        for number, line in enumerate(handle, 2):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 1 + CELLS:
+                raise MeasurementError(f"{path}:{number}: {len(words)} columns, expected {1 + CELLS}")
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number") from None
+            if not all(map(math.isfinite, values)):
+                raise MeasurementError(f"{path}:{number}: value not finite")
+            if times and values[0] < times[-1]:
+                raise MeasurementError(f"{path}:{number}: time runs backwards")
+            times.append(values[0])
+            levels.append(values[1:])
+    if len(times) < 2:
+        raise MeasurementError(f"{path}: fewer than two timepoints")
+    return times, levels
 
+
+def level_at(times, levels, time):
+    """Latch outputs at one time, interpolated between the timepoints either side."""
+    if not times[0] <= time <= times[-1]:
+        raise MeasurementError(f"no latch output at {time * 1e6:.4f} us, the record holds "
+                               f"{times[0] * 1e6:.4f} to {times[-1] * 1e6:.4f} us")
+    after = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
+    before = after - 1
+    span = times[after] - times[before]
+    weight = (time - times[before]) / span if span > 0 else 1.0
+    return [low + weight * (high - low) for low, high in zip(levels[before], levels[after])]
+
+
+def cycle_inputs(rows):
+    """Monitor or control line of each clock cycle, read half a period after its rising edge."""
+    return [rows[index][1][0] for index in range(SAMPLES_A_CYCLE // 2, len(rows), SAMPLES_A_CYCLE)]
+
+
+def cycle_codes(times, levels, cycles, vdd):
+    """Code of each cycle and whether it is a thermometer code, read at the end of the cycle.
+
+    Each cycle is read just before the next rising edge, as a register clocked by
+    that edge reads it, so cycle k holds the code latched at its own rising edge.
     A cycle whose latch outputs are not all logic levels has the code None, which
-    fails any window that holds it.
+    fails any window that holds it, and the flag None.
     """
-    codes, inputs = [], []
-    for index in range(SAMPLES_A_CYCLE // 2, len(rows), SAMPLES_A_CYCLE):
-        bits, monitor = rows[index][1][:CELLS], rows[index][1][CELLS]
-        decided = all(bit <= 0.1 * vdd or bit >= 0.9 * vdd for bit in bits)
-        codes.append(sum(bit > vdd / 2 for bit in bits) if decided else None)
-        inputs.append(monitor)
-    return codes, inputs
+    codes, flags = [], []
+    for cycle in range(cycles):
+        bits = level_at(times, levels, (cycle + 1) * PERIOD_S - READ_LEAD_S)
+        if all(bit <= 0.1 * vdd or bit >= 0.9 * vdd for bit in bits):
+            high = [bit > vdd / 2 for bit in bits]
+            codes.append(sum(high))
+            flags.append(is_thermometer(high))
+        else:
+            codes.append(None)
+            flags.append(None)
+    return codes, flags
+
+
+def latch_changes(times, levels, vdd):
+    """Time of every crossing of half the supply by any latch output, interpolated."""
+    half, changes = vdd / 2, []
+    for cell in range(CELLS):
+        previous = levels[0][cell]
+        for index in range(1, len(times)):
+            present = levels[index][cell]
+            if (previous > half) != (present > half):
+                weight = (half - previous) / (present - previous)
+                changes.append(times[index - 1] + weight * (times[index] - times[index - 1]))
+            previous = present
+    return sorted(changes)
+
+
+def change_phases(changes, starts, length=WINDOW_CYCLES):
+    """Phase in the period of each latch output change inside the windows."""
+    phases = []
+    for start in starts:
+        if start < 0:
+            raise MeasurementError(f"window {start} to {start + length} starts before the record")
+        low, high = start * PERIOD_S, (start + length) * PERIOD_S
+        for time in changes[bisect.bisect_left(changes, low):bisect.bisect_left(changes, high)]:
+            phases.append(time / PERIOD_S - math.floor(time / PERIOD_S))
+    return phases
+
+
+def change_figures(changes, starts, cycles, length=WINDOW_CYCLES):
+    """Changes in the windows that fall outside the first fifth of a period after an edge."""
+    for start in starts:
+        if start < 0 or start + length > cycles:
+            raise MeasurementError(f"window {start} to {start + length} lies outside {cycles} cycles")
+    phases = change_phases(changes, starts, length)
+    return {
+        "mid_cycle_changes":    sum(phase > EDGE_FRACTION for phase in phases),
+        "window_changes":       len(phases),
+        "largest_change_phase": max(phases, default=0.0),
+    }
 
 
 def is_thermometer(levels):
     """True when the high latches are q0 up to some qk, as the rising thresholds give."""
     return all(first or not second for first, second in zip(levels, levels[1:]))
-
-
-def thermometer_flags(rows, vdd):
-    """For each cycle, whether its latch outputs form a thermometer code, or None if undecided."""
-    flags = []
-    for index in range(SAMPLES_A_CYCLE // 2, len(rows), SAMPLES_A_CYCLE):
-        bits = rows[index][1][:CELLS]
-        if all(bit <= 0.1 * vdd or bit >= 0.9 * vdd for bit in bits):
-            flags.append(is_thermometer([bit > vdd / 2 for bit in bits]))
-        else:
-            flags.append(None)
-    return flags
 
 
 def bubble_cycles(flags, starts, length=WINDOW_CYCLES):
@@ -165,15 +250,43 @@ def release_cycle(levels, vdd):
 # Post scripts
 # ------------------------------------------------------------------------------
 
-def run_post(samples_name, figures, bench):
-    """Read a bench's samples from its run folder and print its figures, or fail."""
+def read_record(folder, bench, vdd):
+    """Codes, thermometer flags and latch changes of a run, with the line sampled each cycle."""
+    rows = read_columns(Path(folder) / f"{bench}_samples.txt", 1)
+    times, levels = read_latch(Path(folder) / f"{bench}_latch.txt")
+
+    # Drop a last cycle cut short by the end of the run, which no edge closes
+    inputs = cycle_inputs(rows)[:int((times[-1] + READ_LEAD_S) / PERIOD_S + 1e-6)]
+    codes, flags = cycle_codes(times, levels, len(inputs), vdd)
+    return codes, inputs, flags, latch_changes(times, levels, vdd)
+
+
+def read_figures(path, names):
+    """Named figures that a post script printed, each a number, or fail."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if match := FIGURE.match(line):
+            found[match.group(1)] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise MeasurementError(f"{path}: no {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise MeasurementError(f"{path}: {name} = {found[name]} is not a number") from None
+    return values
+
+
+def run_post(bench, figures, windows):
+    """Read a bench's records from its run folder and print its figures, or fail."""
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        rows = read_columns(folder / samples_name, CELLS + 1)
-        codes, inputs = cycle_samples(rows, vdd)
-        flags = thermometer_flags(rows, vdd)
-        for name, value in figures(codes, inputs, vdd, flags).items():
+        codes, inputs, flags, changes = read_record(folder, bench, vdd)
+        result = figures(codes, inputs, vdd, flags)
+        result.update(change_figures(changes, windows(inputs, vdd), len(codes)))
+        for name, value in result.items():
             print(f"{name} = {value:.6g}")
     except (OSError, ValueError, MeasurementError) as error:
         print(f"{bench} measurement failed: {error}", file=sys.stderr)

@@ -58,6 +58,25 @@ def crossing(x, y):
     raise SimulationError("a detector does not trip inside the staircase")
 
 
+def admittances(figures):
+    """Each integrator's capacitance and leak from its admittance at 100 Hz."""
+    omega = 2 * math.pi * 100
+    parameters = {
+        "integ1_capacitance_f": spice.number(figures, "admittance1_imag") / omega,
+        "integ1_conductance_s": spice.number(figures, "admittance1_real"),
+        "integ2_capacitance_f": spice.number(figures, "admittance2_imag") / omega,
+        "integ2_conductance_s": spice.number(figures, "admittance2_real"),
+    }
+    for name in ("integ1_capacitance_f", "integ2_capacitance_f"):
+        if parameters[name] <= 0:
+            raise SimulationError(f"{name} is not positive")
+    return parameters
+
+
+def leak_pole_hz(parameters, integrator):
+    return parameters[f"{integrator}_conductance_s"] / (2 * math.pi * parameters[f"{integrator}_capacitance_f"])
+
+
 def loop_blocks(folder, header, netlist):
     start_2 = (len(LEVELS_1) + 1) * HOLD
     end     = start_2 + (len(LEVELS_2) + 1) * HOLD
@@ -75,17 +94,7 @@ def loop_blocks(folder, header, netlist):
         if abs(spice.number(figures, name)) > 5:
             raise SimulationError(f"{name} above 5 mV: the operating point is railed")
 
-    # Admittances at 100 Hz
-    omega = 2 * math.pi * 100
-    parameters = {
-        "integ1_capacitance_f": spice.number(figures, "admittance1_imag") / omega,
-        "integ1_conductance_s": spice.number(figures, "admittance1_real"),
-        "integ2_capacitance_f": spice.number(figures, "admittance2_imag") / omega,
-        "integ2_conductance_s": spice.number(figures, "admittance2_real"),
-    }
-    for name in ("integ1_capacitance_f", "integ2_capacitance_f"):
-        if parameters[name] <= 0:
-            raise SimulationError(f"{name} is not positive")
+    parameters = admittances(figures)
 
     # Staircase readings: time, then pairs of columns
     rows  = numpy.array(spice.columns(stair_folder / "staircase.txt"))
@@ -385,7 +394,10 @@ def main():
     print(f"share_offset_pct = {report['share_offset_pct']:.4f}")
     print(f"bus_ratio_spread_pct = {report['bus_ratio_spread_pct']:.4f}")
     print(f"input_noise_pa = {1e12 * math.sqrt(parameters['noise_white_a2hz'] * (2e3 - 1) + parameters['noise_flicker_a2'] * math.log(2e3)):.1f}")
-    print(f"leak_pole_hz = {parameters['integ1_conductance_s'] / (2 * math.pi * parameters['integ1_capacitance_f']):.1f}")
+    # Poles of this mismatch sample; the integ bench reads nominal devices, and
+    # mismatch moves integ1's by some hundreds of hertz either way
+    print(f"integ1_leak_pole_hz = {leak_pole_hz(parameters, 'integ1'):.1f}")
+    print(f"integ2_leak_pole_hz = {leak_pole_hz(parameters, 'integ2'):.1f}")
     print(f"delay_ns = {1e9 * parameters['delay_s']:.2f}")
     print(f"sndr_db = {best[1]:.2f}")
     print(f"sfdr_db = {best[2]:.2f}")

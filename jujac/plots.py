@@ -12,7 +12,7 @@ import numpy
 from jujac import datasheet, dc, measure, spectrum
 
 RUN_FOLDER   = Path("build/signoff/jujac")
-OUTPUT       = Path("doc")
+OUTPUT       = Path("build/doc")
 MODEL_CODES  = "model_codes.txt"
 SNDR_FIGURE  = "model.sndr_db"
 RESIDUAL_MAX = 0.3

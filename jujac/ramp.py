@@ -1,12 +1,20 @@
 # ==============================================================================
-# ramp.py    Figures of the ramp bench from its latch samples
+# ramp.py    Figures of the ramp bench from its latch record
 # ==============================================================================
+
+import sys
 
 from jujac import measure
 
+WINDOWS = 4
+
+
+def window_starts(inputs, vdd):
+    return measure.ramp_windows(inputs, WINDOWS)
+
 
 def figures(codes, inputs, vdd, thermometer):
-    starts = measure.ramp_windows(inputs)
+    starts = window_starts(inputs, vdd)
     result = {}
     for number, start in enumerate(starts):
         result[f"window_{number}_error_pct"] = measure.window_error_pct(codes, inputs, start)
@@ -15,5 +23,34 @@ def figures(codes, inputs, vdd, thermometer):
     return result
 
 
+# ------------------------------------------------------------------------------
+# Summary of a run
+# ------------------------------------------------------------------------------
+
+def summary(log):
+    """Error of each ramp window, as the post script of a run printed them."""
+    names = [f"window_{number}_error_pct" for number in range(WINDOWS)]
+    values = measure.read_figures(log, names + ["mid_cycle_changes", "bubble_cycles"])
+    lines = [f"{'Ramp window':>11} {'Error, % FS':>12}"]
+    lines += [f"{number:>11} {values[name]:>12.3f}" for number, name in enumerate(names)]
+    lines.append(f"mid_cycle_changes = {values['mid_cycle_changes']:g}, bubble_cycles = {values['bubble_cycles']:g}")
+    return "\n".join(lines)
+
+
+def main(arguments):
+    if arguments[:1] == ["summary"] and len(arguments) == 2:
+        try:
+            print(summary(arguments[1]))
+        except (OSError, measure.MeasurementError) as error:
+            print(f"ramp summary failed: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if arguments:
+        print("usage: python3 -m jujac.ramp [summary POST_LOG]", file=sys.stderr)
+        return 2
+    measure.run_post("ramp", figures, window_starts)
+    return 0
+
+
 if __name__ == "__main__":
-    measure.run_post("ramp_samples.txt", figures, "ramp")
+    sys.exit(main(sys.argv[1:]))

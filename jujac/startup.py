@@ -1,5 +1,5 @@
 # ==============================================================================
-# startup.py    First window after calibration, from latch samples
+# startup.py    First window after calibration, from the latch record
 # ==============================================================================
 
 from jujac import measure
@@ -7,8 +7,12 @@ from jujac import measure
 HANDOVER_CYCLES = 16
 
 
+def window_starts(cal_levels, vdd):
+    return [measure.release_cycle(cal_levels, vdd) + HANDOVER_CYCLES]
+
+
 def figures(codes, cal_levels, vdd, thermometer):
-    start = measure.release_cycle(cal_levels, vdd) + HANDOVER_CYCLES
+    start, = window_starts(cal_levels, vdd)
     mean = measure.mean_code(codes, start)
     return {
         "first_window_code": mean,
@@ -18,4 +22,4 @@ def figures(codes, cal_levels, vdd, thermometer):
 
 
 if __name__ == "__main__":
-    measure.run_post("startup_samples.txt", figures, "startup")
+    measure.run_post("startup", figures, window_starts)

@@ -82,7 +82,7 @@ device big_x     nfet_01v8 {w 4     l 20   nf 5}
 device big_y     nfet_01v8 {w 4     l 20   nf 3}
 device big_z     nfet_01v8 {w 4     l 20   nf 9}
 device big_ten   nfet_01v8 {w 4     l 20   nf 10}
-device diode     nfet_01v8 {w 4.73  l 20   nf 4}
+device diode     nfet_01v8 {w 4.77  l 20   nf 4}
 device cascode_d nfet_01v8 {w 2.38  l 1    nf 2}
 device cascode   nfet_01v8 {w 2     l 1    nf 1}
 device sink      nfet_01v8 {w 1     l 20   nf 2}

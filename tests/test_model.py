@@ -203,6 +203,34 @@ def test_quiet_loop_has_little_in_band_noise(model, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Leak fit
+# ------------------------------------------------------------------------------
+
+def bench_sections(path):
+    """Printed figures of each [devices bench] section of a case file."""
+    sections, name = {}, None
+    for line in path.read_text().splitlines():
+        line = line.split("#")[0].strip()
+        if line.startswith("["):
+            name = tuple(line.strip("[]").split())
+            sections[name] = {}
+        elif "=" in line:
+            key, value = (word.strip() for word in line.split("=", 1))
+            sections[name][key] = [value]
+    return sections
+
+
+@pytest.mark.parametrize("devices", ["nominal", "sample_3"])
+def test_leak_fit_reads_the_integ_bench_pole(devices):
+    from jujac import model_bench
+    sections = bench_sections(ROOT / "tests" / "cases" / "leak_ff_hot.txt")
+    parameters = model_bench.admittances(sections[(devices, "loop")])
+    for integrator in ("integ1", "integ2"):
+        expected = float(sections[(devices, "integ")][f"{integrator}_leak_pole_hz"][0])
+        assert model_bench.leak_pole_hz(parameters, integrator) == pytest.approx(expected, rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 

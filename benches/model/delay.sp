@@ -21,15 +21,20 @@ rclk       clk_src  clk    1k
 cclk       clk      0      10f   $ wire
 xclk1_p    clk1     clk    vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclk1_n    clk1     clk    0   0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclk2_p    clkbuf   clk1   vdd vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xclk2_n    clkbuf   clk1   0   0    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cclkbuf    clkbuf   0      60f   $ six more latch clock inputs and wire
+xclk2_p    clkbuf   clk1   vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclk2_n    clkbuf   clk1   0   0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cclkbuf    clkbuf   0      2f    $ wire
+xphases    vdd 0 clkbuf pm pmb ps psb  clock_phases
+cpm        pm       0      10f   $ six more latches
+cpmb       pmb      0      10f   $ six more latches
+cps        ps       0      10f   $ six more latches
+cpsb       psb      0      10f   $ six more latches
 
 * data rises before the second rising edge and falls before the third
 vdata      data_src 0      pwl(0 0 1.5u 0 1.505u {vdd} 3.5u {vdd} 3.505u 0)
 rdata      data_src data   1k
 cdata      data     0      5f    $ wire
-xlatch     vdd 0 data clkbuf 0 q qb  latch
+xlatch     vdd 0 data pm pmb ps psb 0 q qb  latch
 
 * ------------------------------------------------------------------------------
 * Array, cell 0 steered by the latch, the others held

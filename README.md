@@ -32,8 +32,9 @@ The blocks are listed in the following table.
 | integ2 | cells/integ2.spice | Cross-coupled NMOS cascode mirrors, 2 x 1.9 pF floating MIM |
 | d2s | cells/d2s.spice | Sums a1 i1 and a2 i2 and makes seven single-ended copies at 1 uA mid-scale |
 | detector | cells/detector.spice | Threshold detector with its input held near the trip point |
-| latch | cells/latch.spice | Static master-slave flip-flop with reset |
-| flash | cells/flash.spice | Seven references, detectors and latches, and the clock buffer |
+| clock_phases | cells/clock_phases.spice | Non-overlapping master and slave phases for the seven latches |
+| latch | cells/latch.spice | Static master-slave flip-flop with reset, on the two phases |
+| flash | cells/flash.spice | Seven references, detectors and latches, the clock buffer and the phase generator |
 | unit_cell | cells/unit_cell.spice | 420 nA cascoded sink with 5-bit trim and steering |
 | unit_array | cells/unit_array.spice, layout/unit_array.tcl | Seven cells, reference cell and the array's own bias, drawn in common centroid with dummies at the edges |
 | trim_comparator | cells/trim_comparator.spice | Current copier and decision latch |
@@ -102,13 +103,14 @@ The targets are listed in the following table.
 
 | Target | What it does |
 |---|---|
-| `make sim CORNER=tt` | Whole modulator at tt, ss or ff: mean code at each DC level and each window of the slow ramp |
-| `make cal CORNER=ss SEED=3` | Power-up calibration of two mismatch samples drawn from seed 3, outputs held at 1 V, every unit current before and after trim |
+| `make sim CORNER=tt` | Whole modulator at tt, ss or ff: the mean code and its error at each DC level and each window of the slow ramp, printed after the run |
+| `make hold` | The whole modulator holding six levels for three 128-cycle windows each, at tt, ss_cold and ff_hot side by side, then the generated record doc/hold.md (about an hour of CPU a corner, outside CI) |
+| `make cal CORNER=ss SEED=3` | Power-up calibration of two mismatch samples drawn from seed 3 (`SEED` is a positive integer, checked before any build), outputs held at 1 V: every unit current of each sample before and after trim, in nA |
 | `make layout` | Draws the unit array in Magic, then signs it off: DRC in KLayout and Magic, netgen LVS, extraction and the extracted trim-step bench |
-| `make model CORNER=ff` | Block runs of the corner's three mismatch samples, the model's fit, its trim search and spectra: SNDR and SFDR of each sample |
+| `make model CORNER=ff` | Block runs of the corner's three mismatch samples, the model's fit, its trim search and spectra: SNDR, SFDR and worst-pattern SNDR of each sample |
 | `make agree CORNER=tt` | The whole modulator and the model fitted to the same corner at -1.5, 0 and +1.5 uA, and the difference of their mean codes |
 | `make flow` | The trim search through the kit's OpenROAD flow (sky130hd), timed at the slow and fast corners with a 5% derate |
-| `make datasheet` | doc/datasheet.md from a sign-off run's spec/values.csv (`RUN_NAME` names the run), with `make plots` for its pictures |
+| `make datasheet` | `DOC_DIR`/datasheet.md (build/doc by default) from the spec/values.csv of the sign-off run in `DATASHEET_RUN` (build/signoff/jujac by default), refused unless the run holds every row of the specification. `RUN_NAME` is the phrase that names the run in the text, and `make plots` draws its pictures from the same folder into `DOC_DIR` |
 | `make crossings` | Each block's shortest bench at the crossing corners, the dc bench at ff, 1.7 V, 70 C and with its step bound halved, and the table doc/crossings.md (about an hour of CPU, run with -j 2) |
 | `make signoff` | The whole sign-off of the modulator, as CI runs it |
 

@@ -25,6 +25,9 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Latch lost data at ff, 1.7 V | The slave keeper fought the master during the short overlap of the clock phases and flipped the master | Both keepers weak (l=1) |
 | Flash transient stopped with timestep too small | Step of y from 0 to -0.9 uA under trapezoidal integration in a scratch deck | Ran with gear integration in the scratch deck. The root cause was not found |
 | Codes that were not thermometer codes in 1 to 4 of 760 cycles of the dc bench at tt, with the step bounded at 100 ns | Trap's ringing at 100 ns steps flipped latches between clock edges. In a probe of the dc deck at tt, q0, q2 and q3 flipped together 839 ns after a rising edge with the clock steady, right after three 100 ns steps, and q then alternated by 10 mV from step to step | The whole-modulator decks bound the step at 50 ns: no such cycle in the windows of the dc bench at tt (signoff sim, 823 s of CPU against 650 s at 100 ns). Gear at 100 ns was tried first and still gave one (949 s). A dc run at ff_hot on the array's schematic still held 2 at 50 ns, so the rows of the project's own stay to show any that return |
+| Flash outputs changed at the falling clock edge at ff_hot, so the code a register reads disagreed with the charge fed back (q5 high in 16% to 21% of cycles at +1.5 uA where the static currents need 25.4%, from the review of commit 6150514; in its charge audit of that hold on the schematic array every static cell sank 427.53 nA, the array balanced the 1500 nA input to 0.2%, nothing reached the dump or the bus, and cell 5 sank on its high side 25.5% of its current where its q, read at 0.6 of the period, was high in 21.9% of cycles; these audit figures are the review's and were not rerun) | Not a race in the circuit but the integration. At the falling edge the bench's 5 ns clock ramp crosses the flash buffer's threshold inside a solver step of about 1 ns. In a 250 us probe of the dc deck at +1.5 uA at ff_hot, the timepoint in that step held latch 5's master node at 0.52 V with both its pass gates shut and the clock buffer still high, and q5 took the new decision half a period early: 23 of 82 changes of q5 fell at 0.500 of the period. The mended latch below did the same (23 of 84). trtol of 1 left 1 of 62 with the old latch and 20 of 81 with the mended one at 1.6 to 2.7 times the CPU, Sparse in place of KLU flipped at the same edge, and gear or trap damped by xmu 0.4 flipped 59 (probes of the dc deck, schematic with the extracted array) | Every whole-modulator deck gives each 5 ns clock edge a timepoint every 0.5 ns from 1 to 4 ns of the ramp, on the same straight line. The probe then held no late change (19634 timepoints against 9722, 223 s of CPU against 186 s). A 1 ns edge also left none, but the decks keep the 5 ns edges that every bench is fed with |
+| The latch's master and slave open together for one inverter delay at each clock edge, and weak keepers (l=1) to lose that fight | Each latch made clkb and clkd from clk with two inverters of its own | The flash's clock_phases generator opens each phase only after the other's last line has fallen, read two inverters on, and the seven latches take its four lines. With no overlap the keepers are full strength and q leaves the slave loop through a minimum inverter, so q and qb move within 0.04 to 0.18 ns of each other against 0.85 ns before. The latch bench's rows hold at tt, ss_cold, ff_hot and ff 1.7 V 70 C (signoff sim, schematic) |
+| The race case did not fail on the latch it was written against | The case clocks the whole flash through its own buffer with seven latches loaded, and steps every detector input 300 ns after a rising edge from 700 to 1500 nA and back, so detectors 2 to 5 change their decision half a period before the falling edge both ways. On the old latch at ff_hot it held (race_hold 1, no late change, latest change at 0.0006 of the period, q and qb 0.85 ns apart, signoff sim of the latch bench at its 0.5 ns step bound, and a copy of its deck at the loop's 50 ns bound held too). Only ff_hot was run on the old latch | The case stays in the latch bench as the row latch_race, which the mended latch meets at the four corners. The flips it was meant to show are the integration's (the row above) |
 
 ## 3. Calibration logic
 
@@ -58,6 +61,8 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Residuals of 0.438% and 0.434% at tt on the extracted array with one-cycle readings | The first cell of each set reads up to 0.5% low in its first cycle on the extracted array, which settles slower than the schematic | Each cell is read over the last of three cycles (0.06% and 0.08%) |
 | Copier bench decided 3 of 4 at tt and ss_cold | Code 15 sinks within 0.015% of the reference's code 16 at every corner, below the copier's resolution. Code 14, tried next, still read larger at tt and ff_hot, inside the copier's offset that every cell shares in calibration | The bench tests code 12: 4 of 4 at the three corners (signoff sim, extracted array) |
 | Mean code 1.05% of full scale off at ff_hot, the +1.5 uA window reading 5.359 against 5.286 (dc bench on the extracted array, signoff sim) | In the loop the unit current is 0.5%, 1.4% and 2.4% below its static value at tt, ss_cold and ff_hot, so the loop's gain was high at the slow and fast corners. Runs that differed only numerically (schematic, 100 ns bound) read the same window 5.313 to 5.328, so about 3 codes in 128 of the miss were the window's own spread | The array diode fingers narrowed from 4.795 to 4.73 um, which raises the static current at code 16 to 424.0, 421.0 and 427.7 nA at tt, ss_cold and ff_hot (trim-step bench, extracted array). The dc bench then read 0.29%, 0.06% and 0.94% (signoff sim, extracted array) |
+| Array diode set for a reading that the flash made (4.73 um, 423.85 nA at code 16 at tt) | The high +1.5 uA window at ff_hot that the narrower diode answered came from flash latches flipping at the falling clock edge (section 2), not from a loss in the unit cells | The diode fingers are 4.77 um, the generator's 0.01 um grid point nearest 420 nA: 419.93, 416.96 and 423.65 nA at code 16 at tt, ss_cold and ff_hot, trim steps 0.113% to 0.165% of Iu (trim-step bench, extracted array, signoff sim). 4.73 um read 423.85 nA and 4.78 um 418.96 nA at tt |
+| Headroom of the cell at the loop's output level, checked | The loop holds the array's outputs at 1.055 V at tt, 1.28 V at ff_hot and 0.85 V at ss_cold (integ1 operating point with bias_gen and the dc bench's photodiode common mode), where the cal and trim-step benches hold 1.0 V | None needed. At code 16 each cell of the extracted array sinks within 0.011 nA (0.003% of Iu) of its 1.0 V current at the loop's level at every corner, and within 0.017 nA from 0.8 to 1.5 V. The upper device of the main pair keeps 218 mV above Vdsat and the cascode 277 mV. The lower device of the series pair is linear by construction, and the steering switch is a linear switch below about 1.0 V and a saturated follower above (DC deck of the extracted array, signoff sim at the three corners) |
 
 ## 5. Benches
 
@@ -70,6 +75,11 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | The noise bench's comment said cell 3 dumped to vdd | The comment was left from an earlier steering pattern; the deck steers cell 3 to inp | Comment corrected, and the bench prints the servo current (-208.6 nA at tt) |
 | The cal bench's 24 runs took 376 to 555 s of CPU each at ss_cold | A supply ramp and 222 cycles waited for ntrim, each cell was read over three cycles, and the pulse clock put four breakpoints in every cycle | The bench starts from the powered operating point with reset held, checked against ranges of ntrim, pb and the parked bus, and the logic's clock is a sine, since no analog block of that bench takes the clock: 134 to 239 s |
 | A whole sign-off of 223 core-minutes | The three start-up runs take 1711 to 1822 s of CPU each, of which 205 cycles wait in reset for ntrim, and each cycle in reset or calibration takes about 97 timepoints against 71 in conversion | Open (section 8) |
+| The bias bench met its row against a load that was not the unit array | It loaded bias_gen with two diode fingers of 4.795 um with their cascode gates at vdd and a lumped gate for the cells, without the array's pgate, ncas and ntrim branches | The bench places the unit array, extracted where signoff gives its layout, trimmed and steered as in conversion, and reads the feed through a 0 V source. The row reads 0.074, 0.064 and 0.084 mV at tt, ss_cold and ff_hot against 0 mV before (signoff sim, schematic bias_gen with the extracted array) |
+| make datasheet wrote doc/datasheet.md from a run that held only the cal rows | Missing rows were listed as not run, and the default folder was doc | The datasheet refuses a run without every row of the specification, stretch rows included, names make signoff, and writes into build/doc unless DOC_DIR is given |
+| make sim, make cal and make model printed only the worst figure or a range, and SEED=abc was refused only after the build | The targets showed signoff's summary line alone, and only signoff read the seed | The targets print each level, each ramp window, each unit current before and after trim and each sample's SNDR and SFDR by name, and fail on a missing figure. SEED is checked as a positive integer when the Makefile is read |
+| make -n cal ran the cal bench | make runs a recipe line that names $(MAKE) even under -n | The figures are printed inline, with no $(MAKE) in the recipe |
+| Codes read half a period after the rising edge hid latch changes between edges | The whole-modulator decks sampled the latch outputs every 244.140625 ns and took the fifth sample of each cycle, just before the falling edge, where the flips of section 2 reach q. In the dc bench at tt, 4 window cycles read differently at the end of the cycle (signoff sim, latch before the mend) | Each deck writes the latch outputs at their own timepoints, and each code is read 2 ns before the next rising edge, as a register clocked by that edge would read it. The dc, ramp and start-up benches count the changes in their windows outside the first fifth of a period after a rising edge, held to 0 by rows of the project's own |
 
 ## 6. Unit array layout
 
@@ -81,6 +91,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | outp, outn and cal_bus extracted at 336, 428 and 330 fF | Their trunks ran along the left edge | Trunks beside the switches, 101, 118 and 100 fF |
 | The trim-step row was judged on the schematic | bias_gen, listed without a layout in the array's configuration, made the bench count as schematic | The trim-step deck includes bias_gen itself as its bias source |
 | ngspice values lost after each op in the trim-step deck | Every op makes a new plot, and vectors set earlier vanish with the old one | The running values are kept in variables |
+| Schematic width 4.765 um drawn as 4.77 um | The kit's generator centres each finger, so a width off the 0.01 um grid is rounded (4.765 to 4.77, 4.775 to 4.78 in the extracted netlist) | Widths on the 0.01 um grid. The schematic's devices match the extracted netlist's in W and L one for one, beside the 56 dummies, with zero DRC errors in Magic |
 
 ## 7. Model and logic flow
 
@@ -96,6 +107,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Icarus split a parameter key at a carriage return | Icarus reads the escape in a string literal as a plain r | The model writes it as 8'd13 |
 | Icarus misread a case on strings, and Verilator refused a %+ format | Simulator limits | An if chain, and the sign written by hand |
 | 24% less CPU for the dc bench, but two full-scale windows moved | A step bound of 100 ns with trap damped (xmu of 0.45) ran the dc bench at tt in 484 s against 638 s and left no latch flip, but the windows at -2 and +2 uA moved by one and two codes in 128 (signoff sim, tt) | Dropped |
+| integ1's leak pole in the model at 245.9 to 312.3 Hz at ff_hot against 143.3 Hz in the integ bench | The model bench fits mismatch samples and the integ bench runs nominal devices. On the same devices they agree: 143.07 Hz nominal in both (4.77 um array), and the integ deck under the model's samples reads 245.9, 260.1 and 312.3 Hz, the fitted values (integ bench and the model's loop deck at ff_hot, schematic with the extracted array). Over ten seeds integ1's pole spans -252 to +312 Hz | The model bench prints both integrators' poles of each sample, and a test holds the fit to the integ bench on the same devices. The model's SNDR moves 0.13 dB over that range of integ1's pole (model, sample 3 at ff_hot) |
 
 ## 8. Open failures
 
@@ -106,8 +118,6 @@ These are still open and stand in signoff/pending, except the hand-over kick and
 | CI over its budget of 150 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone of commit d2dfaa1 took 331 core-minutes of ngspice CPU (343 for every process) and 53 minutes on eight cores: start-up 6767 s, cal 5411 s, dc 2946 s, agree 1897 s, ramp 737 s, model 751 s and power 545 s. The run before the model took 218 core-minutes and 31 minutes. Attempts: saving only the vectors each measurement reads; KLU in the transient decks; device bypass and a looser reltol (dropped, section 5); the cal bench from the operating point with a sine clock for the logic; a 100 ns bound with trap damped (dropped, section 7). The slowest start-up run alone took 2303 s | Make ntrim settle within tens of microseconds after power-up, so the reset hold and the start-up bench lose about 200 cycles, and find why a cycle in reset takes 97 timepoints |
 | Trim steps at the major carries of 0.007% of Iu at tt, 0.014% at ss_cold and below zero at ff_hot | The series trim stacks carry more than 1/N of a unit, so the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 against 1, 2, 4, 8 and 16, and the trim range at tt is 3.95% against 4.65%. The trim residual still meets its row (worst 0.115%, section 4), and the array's trim-step row, which takes each bit's step as one LSB, reads 0.11% to 0.17% | Size the stacks so that each bit carries its binary share, then redraw the array |
 | Hand-over kick on pb | Parking the held gate at done pours about 0.4 pC into pb, so the unit current rises by half for a cycle and ntrim recovers over about 9 cycles, at the start of conversion. The first window after calibration still reads within 0.11% of full scale at every corner | Park the held gate through a resistor, or from a node of its own |
-| Couplings in the drawn array | Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells, and the coupling between the trim0, trim4 and mid nodes ranges from 4 to 18 fF from cell to cell. A steering edge disturbs a cell's current for more than one cycle | Shield the cal bus from cell 0 and even out the trim wiring |
+| Couplings in the drawn array | Each cell's q track runs beside the ncas track and couples 18.2 fF to it, 132.7 fF of switching nodes against 458 fF of wiring on ncas. Toggling cell 0 every cycle at tt kicks ncas by +53 and -45 mV at its edges, which moves each other cell's charge by 0.24% of Iu times the period in the sign of the edge, and cell 0's own by +1.14% in the cycle it joins outp and -1.30% in the cycle it joins outn (ff_hot +1.22% and -1.37%). Over a pair of cycles the charge is kept within 0.01%, so this is a charge moved by every change and not a gain error. With the q to ncas capacitors moved to vss the neighbours move 0.04% and cell 0 about 0.95%, which fits the 4.4 fF from its q_bar to its own trim4 node. Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells (transient deck of the extracted array at tt and ff_hot with cell 0 toggling, outputs at 1.05 V, signoff sim). Whether this activity-dependent charge moves the mean codes has not been tested | Route q away from ncas or shield it, decouple ncas, and even out the trim wiring |
 | Store settling of 0.048% at ss_cold on the extracted array | The copier bench's store from a bus left 0.41 V away settles to 0.017% on the schematic but 0.048% with the extracted bus's 100 fF, against the 0.03% that review case 2.2 allows. The trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
-| Model and transistors 1.45% of full scale apart at ff_hot | The agree bench reads the transistors at 1.742, 3.453 and 5.352 at -1.5, 0 and +1.5 uA and the model at 1.750, 3.500 and 5.250 (signoff sim, schematic with the extracted array); at tt and ss_cold both read within 0.11%. The transistor loop's unit current lies about 2% below the static current that the array deck measures. Each cell's share measured on both sides, with its open switch's leakage, gave 427.5 nA both ways, and one cell toggling every cycle through a latch lost 0.33% of its charge at both tt and ff_hot, so neither explains it | Measure the unit current of a loop-like switching pattern at ff_hot in a block run of the array, the flash and integ1's input, and give the model that current |
-| The +1.5 uA window at ff_hot reads high | In four runs at ff_hot, before and after the diode change, the window read 0.027 to 0.074 code above ideal while the 0 uA window read 0.008 to 0.047 code low. The mean-code row is met with 0.94% against 1% before the bias reference was enlarged and 0.72% after it (CI run of commit d2dfaa1, schematic with the extracted array) | Read the integrator states at the window edges at ff_hot and find whether the integrators' leak or a detector threshold holds the state away from zero |
-| Latch flips between clock edges at a 50 ns step bound | Trap's ringing at large steps flips flash latches in about 0.3% of cycles at 100 ns; at 50 ns none appeared in the CI run's windows, but a dc run at ff_hot on the array's schematic held 2 | Find whether a trtol or a step bound of 25 ns ends them within the CPU budget |
+| Latch outputs that move between clock edges, one or two in a record | A latch's state moves inside one long solver step with its slave shut. In a probe of the dc deck at tt at the 50 ns bound, one step held latch 1's new data in its master and its shut slave at 0.91 V together, and trap then kept the slave there for 260 ns, so the cycle read undecided. Other cases move one latch, or three at once, 0.2 to 0.9 of the period after an edge. At a 25 ns bound the dc bench kept 1 at tt and 1 at ff_hot; trtol 3 kept 4 at tt and itl4 4 changed nothing (scratch copies of the dc deck, signoff sim, schematic with the extracted array). The start-up bench keeps 1 at tt, and the hold record 1 at ss_cold and 6 at ff_hot (doc/hold.md) | Find a bound or timepoints that resolve a latch's decision without doubling the CPU; the rows dc_mid_cycle and startup_mid_cycle stand in signoff/pending |
