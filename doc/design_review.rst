@@ -422,6 +422,8 @@ of commit d2dfaa1, the others from the signoff sim run they name.
        one side less what its open switch leaks on the other changed
        nothing (427.5 nA both ways), and one cell toggling each cycle through
        a latch loses 0.33% of its charge, the same at tt and ff_hot.
+       Closed by case 5.9: the codes had been read where flipped latches
+       already showed their next code.
      - agree bench (CI): 0.11%, 0.11% and 1.45% of full scale at tt, ss_cold and ff_hot.
 
 5. Review of the quantizer's timing and the benches
@@ -431,8 +433,8 @@ The review of commit 6150514 traced the model's disagreement at ff_hot to the
 flash, whose outputs moved at the falling clock edge, and tried the benches
 and targets as a new user would. The cases found, their fixes and the run
 that covers each are listed in the following table. Figures marked CI come
-from the CI run named in the README, the others from the signoff sim run or
-probe they name.
+from the CI run of .ci/run on a clean clone of commit 1876dcc, the others
+from the signoff sim run or probe they name.
 
 .. list-table::
    :header-rows: 1
@@ -485,7 +487,8 @@ probe they name.
        start-up benches print mid_cycle_changes, the changes in their
        windows outside the first fifth of a period, held to 0 by rows of
        the project's own.
-     - tests/test_measure.py. dc, ramp and start-up benches (CI).
+     - tests/test_measure.py. dc, ramp and start-up benches (CI): ramp 0,
+       dc 1, 0 and 1 at tt, ss_cold and ff_hot, start-up 1, 0 and 0.
    * - 5.4
      - Other late changes. Before the fixes the dc and ramp benches at tt
        each held 8 latch changes between edges, and the ramp 2 cycles that
@@ -547,8 +550,8 @@ probe they name.
      - model_agreement missed at ff_hot (1.45% of full scale).
      - High
      - Cases 5.1, 5.2 and 5.7.
-     - agree bench at ff_hot (signoff sim): 0.11% of full scale, and the CI
-       run at the three corners.
+     - agree bench (CI): 0.22%, 0.11% and 0.11% of full scale at tt,
+       ss_cold and ff_hot.
    * - 5.10
      - The bias bench loaded bias_gen with a copy of the array diode whose
        cascode gates sat at vdd, not with the array's own bias branches.

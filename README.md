@@ -48,47 +48,63 @@ The drawn unit array is shown below (549 by 434 um). Each row holds one half of 
 
 ## 2. Results
 
-The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit d2dfaa1 with an empty HOME, which ran `signoff run` on both configurations. The modulator ended SIGNOFF OPEN, with its one failing row in `signoff/pending`, and the drawn array SIGNOFF PASS. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. That CI run's exit status was 1 only because its last step, the spectrum plot, read the model's run folder under the wrong log name and found the signal frequency rounded. Both are fixed in the following commit, whose plots were drawn from that run's folders. On a fresh clone of the following commit, make test passed (100 tests) and the model bench at tt gave the same figures (75.55 dB, worst pattern 73.16 dB) with the plot drawn from its own log; the whole of .ci/run was not rerun on it.
+The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit 1876dcc with an empty HOME, which ran `signoff run` on both configurations and exited 0. The modulator ended SIGNOFF OPEN, with its two failing rows in `signoff/pending`, and the drawn array SIGNOFF PASS. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. The commits after 1876dcc change documents and the reasons in `signoff/pending` only, and CI was not rerun on them.
 
 The rows and their worst figures are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|
-| Power at 1.8 V and 27 C | at most 120 | 49.90 | uW | ff | transistors | met (stretch 60 met) |
-| Mean code at -1.5, 0 and +1.5 uA, mid-scale trim | at most 1 | 0.72 | % FS | ff_hot | transistors | met |
-| Mean code at -2 and +2 uA | at most 1 | 0.31 | % FS | tt | transistors | met |
-| First window after supply ramp, reset and calibration | at most 1 | 0.11 | % FS | tt | transistors | met |
-| Each window of a slow ramp, typical | at most 1 | 0.33 | % FS | tt | transistors | met |
-| Leak pole of each integrator | 0 to 1600 | 39.3 to 143.3 | Hz | all corners | schematic | met |
-| Unit current error after trim, 8 samples | at most 0.3 | 0.124 | % | ss_cold sample 5 | transistors | met |
-| Unit current error before trim, 8 samples | reported | 0.16 to 0.53 | % | all corners | transistors | measured |
+| Power at 1.8 V and 27 C | at most 120 | 49.96 | uW | ff | transistors | met (stretch 60 met) |
+| Mean code at -1.5, 0 and +1.5 uA, mid-scale trim | at most 1 | 0.27 | % FS | ss_cold | transistors | met |
+| Mean code at -2 and +2 uA | at most 1 | 0.36 | % FS | ss_cold | transistors | met |
+| First window after supply ramp, reset and calibration | at most 1 | 0.11 | % FS | ss_cold | transistors | met |
+| Each window of a slow ramp, typical | at most 1 | 0.11 | % FS | tt | transistors | met |
+| Leak pole of each integrator | 0 to 1600 | 39.2 to 143.1 | Hz | all corners | schematic | met |
+| Unit current error after trim, 8 samples | at most 0.3 | 0.126 | % | ss_cold sample 7 | transistors | met |
+| Unit current error before trim, 8 samples | reported | 0.17 to 0.62 | % | all corners | transistors | measured |
 | Latch decision 250 ns after a 50 nA step | at least 1 | 1 | | all corners | schematic | met |
-| Input-referred noise, 1 Hz to 2 kHz, estimate from .noise | at most 200 | 125.1 | pA rms | tt | schematic | met |
-| Peak SNDR after calibration, 3 samples | at least 66 | 75.55 | dB | tt sample 3 | model | met |
-| SFDR after calibration, stretch | at least 78 | 77.0 | dB | tt sample 1 | model | missed (stretch, gates nothing) |
-| Model mean code against transistors | at most 0.5 | 1.45 | % FS | ff_hot | model and transistors | missed, in pending (tt and ss_cold 0.11) |
+| Input-referred noise, 1 Hz to 2 kHz, estimate from .noise | at most 200 | 124.5 | pA rms | tt | schematic | met |
+| Peak SNDR after calibration, 3 samples | at least 66 | 72.86 | dB | ff_hot sample 3 | model | met |
+| SFDR after calibration, stretch | at least 78 | 74.27 | dB | ff_hot sample 3 | model | missed (stretch, gates nothing) |
+| Model mean code against transistors | at most 0.5 | 0.22 | % FS | tt | model and transistors | met (ss_cold and ff_hot 0.11) |
 | Trim search bench, failed checks | at most 0 | 0 | | Icarus | RTL | met |
 | Outputs unknown after reset | at most 0 | 0 | | Icarus | RTL | met |
 | Setup and hold slack at slow and fast corners, 5% derate | at least 0 | 474.06 and 0.197 | ns | routed logic | OpenROAD flow | met |
 | Route violations of the logic | at most 0 | 0 | | routed logic | OpenROAD flow | met |
 
-The project's own rows are met: no non-thermometer cycle in the dc, ramp and first start-up windows, the latch holds with its data at the falling edge, the bias start-up disagreement is 0 mV, the worst aligned residual pattern gives 73.16 dB at worst (model, 66 dB limit), and every trim bit's step of the extracted array lies within 0.1% to 0.2% of Iu, with zero DRC errors and an LVS match. The figure of merit, SNDR + 10 log10(bandwidth / power), is 151.7 dB at the worst SNDR (model) and the power of the same corner (transistors). All four planted faults are caught: the detector follower at its first short length (latch decision), the comparator read with the wrong polarity (logic bench), integ1's capacitors drawn at a hundredth of their area (model SNDR of 9.7 to 58 dB at tt), and a trim wire on the wrong bit in the layout (LVS).
+The project's own rows are listed in the following table.
 
-The CI run took 331 core-minutes of ngspice CPU over 158 runs (343 for every process) and 53 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`. The CPU of each bench, summed over its runs from ngspice's own count with the other runs beside it, is listed in the following table.
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Non-thermometer cycles in the dc, ramp and first start-up windows | at most 0 | 0 | all corners | met |
+| Latch changes between clock edges in the dc windows | at most 0 | 1 | tt and ff_hot (ss_cold 0) | missed, in pending |
+| Latch changes between clock edges in the ramp windows | at most 0 | 0 | tt | met |
+| Latch changes between clock edges in the first start-up window | at most 0 | 1 | tt (ss_cold and ff_hot 0) | missed, in pending |
+| Flash outputs after a decision made while the clock is high (race case) | at least 1 | 1 | all corners | met |
+| Latch holds with its data at the falling edge | at least 1 | 1 | all corners | met |
+| Bias start-up disagreement, bias_gen loaded by the array | at most 5 mV | 0.084 mV | ff_hot | met |
+| SNDR with the worst aligned residual pattern | at least 66 dB | 71.18 dB | ff_hot sample 3 | met |
+
+Every trim bit's step of the extracted array lies within 0.1% to 0.2% of Iu, with zero DRC errors and an LVS match. The figure of merit, SNDR + 10 log10(bandwidth / power), is 148.9 dB at the worst SNDR (model) and the power of the same corner (transistors). All four planted faults are caught: the detector follower at its first short length (latch decision), the comparator read with the wrong polarity (logic bench), integ1's capacitors drawn at a hundredth of their area (model SNDR), and a trim wire on the wrong bit in the layout (LVS).
+
+The changes between clock edges that remain are one a record, each a latch's state moved inside one long solver step with its slave shut. At the falling clock edge such moves had put the flash outputs half a period early at ff_hot, which the old half-period read hid and which had pushed the model's agreement there to 1.45%. Timepoints through each clock edge end those, and the latch now takes non-overlapping phases from the flash's generator (doc/failures.md, section 2). `make hold` holds six levels for three windows each, and every window lies within 0.064%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot (doc/hold.md, signoff sim runs outside CI).
+
+The CI run took 381 core-minutes of ngspice CPU over 158 runs (390 for every process) and 61 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`, and against 335 core-minutes and 58 minutes in the run before. The CPU of each bench, summed over its runs from ngspice's own count with the other runs beside it, is listed in the following table.
 
 | Bench | Runs | CPU, sum | CPU, slowest run |
 |---|---|---|---|
-| startup | 3 | 6767 s | 2303 s |
-| cal | 24 | 5411 s | 304 s |
-| dc | 3 | 2946 s | 1051 s |
-| agree (ngspice runs inside it) | 18 | 1897 s | 606 s |
-| ramp | 1 | 737 s | 737 s |
-| model (ngspice runs inside it, fault reruns included) | 45 | 751 s | 39 s |
-| power | 3 | 545 s | 186 s |
+| startup | 3 | 7658 s | 2638 s |
+| dc | 3 | 5043 s | 1742 s |
+| cal | 24 | 4245 s | 217 s |
+| agree (ngspice runs inside it) | 18 | 2239 s | 751 s |
+| ramp | 1 | 985 s | 985 s |
+| power | 3 | 780 s | 266 s |
+| model (ngspice runs inside it, fault reruns included) | 45 | 549 s | 25 s |
+| latch | 3 | 349 s | 120 s |
 
 The datasheet, `doc/datasheet.md`, is generated from this run with its plots, the model's output spectrum at the worst corner, mean code against input from the transistors, and the unit currents before and after trim.
 
-The crossing-corner runs of `make crossings` are in `doc/crossings.md`. Every row read there is met at every crossing. Its block runs were made before the array was drawn, and its dc runs before the array diode was re-centred.
+The crossing-corner runs of `make crossings` are in `doc/crossings.md`. Every row read there is met at every crossing. Its block runs were made before the array was drawn, its dc runs before the array diode was re-centred, and none of them on the mended latch.
 
 ## 3. Use
 

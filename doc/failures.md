@@ -107,6 +107,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Icarus split a parameter key at a carriage return | Icarus reads the escape in a string literal as a plain r | The model writes it as 8'd13 |
 | Icarus misread a case on strings, and Verilator refused a %+ format | Simulator limits | An if chain, and the sign written by hand |
 | 24% less CPU for the dc bench, but two full-scale windows moved | A step bound of 100 ns with trap damped (xmu of 0.45) ran the dc bench at tt in 484 s against 638 s and left no latch flip, but the windows at -2 and +2 uA moved by one and two codes in 128 (signoff sim, tt) | Dropped |
+| Model and transistors 1.45% of full scale apart at ff_hot (agree bench, CI run of commit d2dfaa1) | The transistor codes were read half a period after the rising edge, where latches that had flipped at the falling edge (section 2) already showed their next code, and the array diode had been narrowed to answer that reading (section 4). No loss of unit current lay behind it | With the clock edges resolved, the codes read at the end of each cycle and the diode back at 4.77 um, the agree bench reads 0.22%, 0.11% and 0.11% of full scale at tt, ss_cold and ff_hot (CI run of .ci/run on commit 1876dcc, schematic with the extracted array) |
 | integ1's leak pole in the model at 245.9 to 312.3 Hz at ff_hot against 143.3 Hz in the integ bench | The model bench fits mismatch samples and the integ bench runs nominal devices. On the same devices they agree: 143.07 Hz nominal in both (4.77 um array), and the integ deck under the model's samples reads 245.9, 260.1 and 312.3 Hz, the fitted values (integ bench and the model's loop deck at ff_hot, schematic with the extracted array). Over ten seeds integ1's pole spans -252 to +312 Hz | The model bench prints both integrators' poles of each sample, and a test holds the fit to the integ bench on the same devices. The model's SNDR moves 0.13 dB over that range of integ1's pole (model, sample 3 at ff_hot) |
 
 ## 8. Open failures
@@ -115,9 +116,9 @@ These are still open and stand in signoff/pending, except the hand-over kick and
 
 | Failure | What is known | Next step |
 |---|---|---|
-| CI over its budget of 150 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone of commit d2dfaa1 took 331 core-minutes of ngspice CPU (343 for every process) and 53 minutes on eight cores: start-up 6767 s, cal 5411 s, dc 2946 s, agree 1897 s, ramp 737 s, model 751 s and power 545 s. The run before the model took 218 core-minutes and 31 minutes. Attempts: saving only the vectors each measurement reads; KLU in the transient decks; device bypass and a looser reltol (dropped, section 5); the cal bench from the operating point with a sine clock for the logic; a 100 ns bound with trap damped (dropped, section 7). The slowest start-up run alone took 2303 s | Make ntrim settle within tens of microseconds after power-up, so the reset hold and the start-up bench lose about 200 cycles, and find why a cycle in reset takes 97 timepoints |
+| CI over its budget of 150 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone of commit 1876dcc took 381 core-minutes of ngspice CPU (390 for every process) and 61 minutes on eight cores, against 335 and 58 in the run before: start-up 7658 s, dc 5043 s, cal 4245 s, agree 2239 s, ramp 985 s, power 780 s, model 549 s and latch 349 s. The clock edges' timepoints (section 2) and the dc bench's 25 ns bound raised the loop benches. Attempts before: saving only the vectors each measurement reads; KLU in the transient decks; device bypass and a looser reltol (dropped, section 5); the cal bench from the operating point with a sine clock for the logic; a 100 ns bound with trap damped (dropped, section 7). The slowest start-up run alone took 2638 s | Make ntrim settle within tens of microseconds after power-up, so the reset hold and the start-up bench lose about 200 cycles, and find why a cycle in reset takes 97 timepoints |
 | Trim steps at the major carries of 0.007% of Iu at tt, 0.014% at ss_cold and below zero at ff_hot | The series trim stacks carry more than 1/N of a unit, so the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 against 1, 2, 4, 8 and 16, and the trim range at tt is 3.95% against 4.65%. The trim residual still meets its row (worst 0.115%, section 4), and the array's trim-step row, which takes each bit's step as one LSB, reads 0.11% to 0.17% | Size the stacks so that each bit carries its binary share, then redraw the array |
 | Hand-over kick on pb | Parking the held gate at done pours about 0.4 pC into pb, so the unit current rises by half for a cycle and ntrim recovers over about 9 cycles, at the start of conversion. The first window after calibration still reads within 0.11% of full scale at every corner | Park the held gate through a resistor, or from a node of its own |
 | Couplings in the drawn array | Each cell's q track runs beside the ncas track and couples 18.2 fF to it, 132.7 fF of switching nodes against 458 fF of wiring on ncas. Toggling cell 0 every cycle at tt kicks ncas by +53 and -45 mV at its edges, which moves each other cell's charge by 0.24% of Iu times the period in the sign of the edge, and cell 0's own by +1.14% in the cycle it joins outp and -1.30% in the cycle it joins outn (ff_hot +1.22% and -1.37%). Over a pair of cycles the charge is kept within 0.01%, so this is a charge moved by every change and not a gain error. With the q to ncas capacitors moved to vss the neighbours move 0.04% and cell 0 about 0.95%, which fits the 4.4 fF from its q_bar to its own trim4 node. Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells (transient deck of the extracted array at tt and ff_hot with cell 0 toggling, outputs at 1.05 V, signoff sim). Whether this activity-dependent charge moves the mean codes has not been tested | Route q away from ncas or shield it, decouple ncas, and even out the trim wiring |
 | Store settling of 0.048% at ss_cold on the extracted array | The copier bench's store from a bus left 0.41 V away settles to 0.017% on the schematic but 0.048% with the extracted bus's 100 fF, against the 0.03% that review case 2.2 allows. The trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
-| Latch outputs that move between clock edges, one or two in a record | A latch's state moves inside one long solver step with its slave shut. In a probe of the dc deck at tt at the 50 ns bound, one step held latch 1's new data in its master and its shut slave at 0.91 V together, and trap then kept the slave there for 260 ns, so the cycle read undecided. Other cases move one latch, or three at once, 0.2 to 0.9 of the period after an edge. At a 25 ns bound the dc bench kept 1 at tt and 1 at ff_hot; trtol 3 kept 4 at tt and itl4 4 changed nothing (scratch copies of the dc deck, signoff sim, schematic with the extracted array). The start-up bench keeps 1 at tt, and the hold record 1 at ss_cold and 6 at ff_hot (doc/hold.md) | Find a bound or timepoints that resolve a latch's decision without doubling the CPU; the rows dc_mid_cycle and startup_mid_cycle stand in signoff/pending |
+| Latch outputs that move between clock edges, one or two in a record | A latch's state moves inside one long solver step with its slave shut. In a probe of the dc deck at tt at the 50 ns bound, one step held latch 1's new data in its master and its shut slave at 0.91 V together, and trap then kept the slave there for 260 ns, so the cycle read undecided. Other cases move one latch, or three at once, 0.2 to 0.9 of the period after an edge. At a 25 ns bound the dc bench kept 1 at tt and 1 at ff_hot; trtol 3 kept 4 at tt, gear 2 at tt, and itl4 4 changed nothing (scratch copies of the dc deck, signoff sim, schematic with the extracted array). The start-up bench keeps 1 at tt, and the hold record 1 at ss_cold and 6 at ff_hot (doc/hold.md) | Find a bound or timepoints that resolve a latch's decision without doubling the CPU; the rows dc_mid_cycle and startup_mid_cycle stand in signoff/pending |
