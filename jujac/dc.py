@@ -58,23 +58,12 @@ def summary(log):
         mean = values[name]
         lines.append(f"{level:>10.2f} {mean:>10.5f} {measure.ideal_code(level):>8.4f} "
                      f"{measure.error_pct(mean, level):>12.3f}")
-    lines.append(f"mid_cycle_changes = {values['mid_cycle_changes']:g}, bubble_cycles = {values['bubble_cycles']:g}")
+    lines.append(measure.change_counts(values))
     return "\n".join(lines)
 
 
 def main(arguments):
-    if arguments[:1] == ["summary"] and len(arguments) == 2:
-        try:
-            print(summary(arguments[1]))
-        except (OSError, measure.MeasurementError) as error:
-            print(f"dc summary failed: {error}", file=sys.stderr)
-            return 1
-        return 0
-    if arguments:
-        print("usage: python3 -m jujac.dc [summary POST_LOG]", file=sys.stderr)
-        return 2
-    measure.run_post("dc", figures, window_starts)
-    return 0
+    return measure.run_bench("dc", arguments, figures, window_starts, summary)
 
 
 if __name__ == "__main__":

@@ -32,6 +32,19 @@ class MeasurementError(Exception):
 # Reading
 # ------------------------------------------------------------------------------
 
+def parse_line(path, number, words, count):
+    """Finite numbers of one data line, which must hold count of them."""
+    if len(words) != count:
+        raise MeasurementError(f"{path}:{number}: {len(words)} columns, expected {count}")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise MeasurementError(f"{path}:{number}: not a number") from None
+    if not all(map(math.isfinite, values)):
+        raise MeasurementError(f"{path}:{number}: value not finite")
+    return values
+
+
 def read_columns(path, count):
     """Value columns of an ngspice wrdata file holding count vectors."""
     rows = []
@@ -40,14 +53,7 @@ def read_columns(path, count):
             words = line.split()
             if not words:
                 continue
-            if len(words) != 2 * count:
-                raise MeasurementError(f"{path}:{number}: {len(words)} columns, expected {2 * count}")
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number") from None
-            if not all(map(math.isfinite, values)):
-                raise MeasurementError(f"{path}:{number}: value not finite")
+            values = parse_line(path, number, words, 2 * count)
             rows.append((values[0], values[1::2]))
     if not rows:
         raise MeasurementError(f"{path}: no samples")
@@ -65,14 +71,7 @@ def read_latch(path):
             words = line.split()
             if not words:
                 continue
-            if len(words) != 1 + CELLS:
-                raise MeasurementError(f"{path}:{number}: {len(words)} columns, expected {1 + CELLS}")
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number") from None
-            if not all(map(math.isfinite, values)):
-                raise MeasurementError(f"{path}:{number}: value not finite")
+            values = parse_line(path, number, words, 1 + CELLS)
             if times and values[0] < times[-1]:
                 raise MeasurementError(f"{path}:{number}: time runs backwards")
             times.append(values[0])
@@ -291,3 +290,23 @@ def run_post(bench, figures, windows):
     except (OSError, ValueError, MeasurementError) as error:
         print(f"{bench} measurement failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def run_bench(bench, arguments, figures, window_starts, summary):
+    """Post script of a bench, or with summary POST_LOG the table of a run it printed."""
+    if arguments[:1] == ["summary"] and len(arguments) == 2:
+        try:
+            print(summary(arguments[1]))
+        except (OSError, MeasurementError) as error:
+            print(f"{bench} summary failed: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if arguments:
+        print(f"usage: python3 -m jujac.{bench} [summary POST_LOG]", file=sys.stderr)
+        return 2
+    run_post(bench, figures, window_starts)
+    return 0
+
+
+def change_counts(values):
+    return f"mid_cycle_changes = {values['mid_cycle_changes']:g}, bubble_cycles = {values['bubble_cycles']:g}"

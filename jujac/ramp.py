@@ -33,23 +33,12 @@ def summary(log):
     values = measure.read_figures(log, names + ["mid_cycle_changes", "bubble_cycles"])
     lines = [f"{'Ramp window':>11} {'Error, % FS':>12}"]
     lines += [f"{number:>11} {values[name]:>12.3f}" for number, name in enumerate(names)]
-    lines.append(f"mid_cycle_changes = {values['mid_cycle_changes']:g}, bubble_cycles = {values['bubble_cycles']:g}")
+    lines.append(measure.change_counts(values))
     return "\n".join(lines)
 
 
 def main(arguments):
-    if arguments[:1] == ["summary"] and len(arguments) == 2:
-        try:
-            print(summary(arguments[1]))
-        except (OSError, measure.MeasurementError) as error:
-            print(f"ramp summary failed: {error}", file=sys.stderr)
-            return 1
-        return 0
-    if arguments:
-        print("usage: python3 -m jujac.ramp [summary POST_LOG]", file=sys.stderr)
-        return 2
-    measure.run_post("ramp", figures, window_starts)
-    return 0
+    return measure.run_bench("ramp", arguments, figures, window_starts, summary)
 
 
 if __name__ == "__main__":

@@ -87,7 +87,7 @@ The project's own rows are listed in the following table.
 
 Every trim bit's step of the extracted array lies within 0.1% to 0.2% of Iu, with zero DRC errors and an LVS match. The figure of merit, SNDR + 10 log10(bandwidth / power), is 148.9 dB at the worst SNDR (model) and the power of the same corner (transistors). All four planted faults are caught: the detector follower at its first short length (latch decision), the comparator read with the wrong polarity (logic bench), integ1's capacitors drawn at a hundredth of their area (model SNDR), and a trim wire on the wrong bit in the layout (LVS).
 
-The changes between clock edges that remain are one a record, each a latch's state moved inside one long solver step with its slave shut. At the falling clock edge such moves had put the flash outputs half a period early at ff_hot, which the old half-period read hid and which had pushed the model's agreement there to 1.45%. Timepoints through each clock edge end those, and the latch now takes non-overlapping phases from the flash's generator (doc/failures.md, section 2). `make hold` holds six levels for three windows each, and every window lies within 0.064%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot (doc/hold.md, signoff sim runs outside CI).
+The changes between clock edges that remain are one a record, each a latch's state moved inside one long solver step with its slave shut. At the falling clock edge such moves had put the flash outputs half a period early at ff_hot, which the old half-period read hid and which had pushed the model's agreement there to 1.45%. Timepoints through each clock edge end those, and the latch now takes non-overlapping phases from the flash's generator (doc/failures.md, section 2, probes of the dc deck on the schematic with the extracted array). `make hold` holds six levels for three windows each, and every window lies within 0.064%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot (doc/hold.md, signoff sim runs outside CI, schematic with the extracted array).
 
 The CI run took 381 core-minutes of ngspice CPU over 158 runs (390 for every process) and 61 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`, and against 335 core-minutes and 58 minutes in the run before. The CPU of each bench, summed over its runs from ngspice's own count with the other runs beside it, is listed in the following table.
 
