@@ -48,7 +48,7 @@ The drawn unit array is shown below (549 by 434 um). Each row holds one half of 
 
 ## 2. Results
 
-The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit 1876dcc with an empty HOME, which ran `signoff run` on both configurations and exited 0. The modulator ended SIGNOFF OPEN, with its two failing rows in `signoff/pending`, and the drawn array SIGNOFF PASS. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. The commits after 1876dcc change documents and the reasons in `signoff/pending` only, and CI was not rerun on them.
+The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit 1876dcc with an empty HOME, which ran `signoff run` on both configurations and exited 0. The modulator ended SIGNOFF OPEN, with its two failing rows in `signoff/pending`, and the drawn array SIGNOFF PASS. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. The commits after 1876dcc change documents, the reasons in `signoff/pending`, the dc and start-up time-outs (raised to three times that run's slowest) and the shared code of the dc and ramp post scripts, which reread that run's dc and ramp records with the same figures. The whole of .ci/run was not rerun on them.
 
 The rows and their worst figures are listed in the following table.
 
