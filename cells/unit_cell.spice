@@ -2,7 +2,7 @@
 * unit_cell.spice    Trimmed unit current sink with steering
 * ==============================================================================
 
-.subckt unit_cell vdd vss q qb t0 t1 t2 t3 t4 sel outp outn cal_bus ngate ncas ntrim
+.subckt unit_cell vdd vss q qb t0 t1 t2 t3 t4 sel en outp outn cal_bus ngate ncas ntrim
 
 * ------------------------------------------------------------------------------
 * Unit current sink
@@ -48,6 +48,18 @@ xtrim0_switch   source t0 trim0 vss            sky130_fd_pr__nfet_01v8      w=0.
 xtrim0_dump     vdd t0 trim0 vdd             sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42 $ on while t0 is low
 
 * ------------------------------------------------------------------------------
+* Select gate
+* ------------------------------------------------------------------------------
+* Pass sel only while the copier is enabled. With en low the cal bus is parked,
+* and a stray sel would sink the cell's current from the park node.
+xsel_nand_n1     sel_nand sel sel_nand_stack vss sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsel_nand_n2     sel_nand_stack en vss vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsel_nand_p1     sel_nand sel vdd vdd           sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsel_nand_p2     sel_nand en vdd vdd            sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsel_invert_n    sel_on sel_nand vss vss        sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsel_invert_p    sel_on sel_nand vdd vdd        sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+
+* ------------------------------------------------------------------------------
 * Steering
 * ------------------------------------------------------------------------------
 xq_invert_n      q_bar q vss vss                sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -56,27 +68,27 @@ xqb_invert_n     qb_bar qb vss vss              sky130_fd_pr__nfet_01v8      w=0
 xqb_invert_p     qb_bar qb vdd vdd              sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
 xgate_p_n1       gate_p q_bar vss vss           sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xgate_p_n2       gate_p sel vss vss             sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xgate_p_n2       gate_p sel_on vss vss             sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xgate_p_p1       gate_p_stack q_bar vdd vdd     sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-xgate_p_p2       gate_p sel gate_p_stack vdd    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xgate_p_p2       gate_p sel_on gate_p_stack vdd    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
 xgate_n_n1       gate_n qb_bar vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xgate_n_n2       gate_n sel vss vss             sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xgate_n_n2       gate_n sel_on vss vss             sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xgate_n_p1       gate_n_stack qb_bar vdd vdd    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-xgate_n_p2       gate_n sel gate_n_stack vdd    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xgate_n_p2       gate_n sel_on gate_n_stack vdd    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
 * Dump the current to vdd while the cell is steered nowhere, so the reference
 * cell never stops and never kicks the shared gates as it leaves the bus.
 xgate_dump_n1    gate_dump q vss vss            sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xgate_dump_n2    gate_dump qb vss vss           sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xgate_dump_n3    gate_dump sel vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xgate_dump_n3    gate_dump sel_on vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xgate_dump_p1    gate_dump_stack1 q vdd vdd     sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 xgate_dump_p2    gate_dump_stack2 qb gate_dump_stack1 vdd sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-xgate_dump_p3    gate_dump sel gate_dump_stack2 vdd sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xgate_dump_p3    gate_dump sel_on gate_dump_stack2 vdd sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
 xswitch_p        outp gate_p drain vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for glitch charge
 xswitch_n        outn gate_n drain vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for glitch charge
-xswitch_cal      cal_bus sel drain vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 cuts leakage into the bus when off
+xswitch_cal      cal_bus sel_on drain vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 cuts leakage into the bus when off
 xswitch_dump     vdd gate_dump drain vss        sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 .ends unit_cell
