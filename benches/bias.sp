@@ -49,7 +49,7 @@ xunits     vdd 0 vdd vdd vdd 0 0 0 0
 + 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
 + 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
 + 0 0 0 0 0 0 0 0
-+ outp outn cal_bus iu_array  unit_array
++ outp outn cal_bus iu_array 0 0  unit_array
 
 * integ1's inputs, which come up with the rail
 voutp      outp     0      dc 1.0   pwl(0 0 {ramp} 1.0)

@@ -104,7 +104,7 @@ rclock       clock_drive  clk  1k
 xarray vdd vss high high high high low low low low low low high high high high
 + trim0 trim1 trim2 trim3 trim4 low low low low high low low low low high
 + low low low low high low low low low high low low low low high low low low low high
-+ sel0 low low low low low low sel7 outp outn array_bus iu_feed unit_array
++ sel0 low low low low low low sel7 outp outn array_bus iu_feed low en unit_array
 vbus         array_bus    cal_bus 0
 xcmp vdd vss cal_bus en store sense clk cmp pb trim_comparator
 cload        cmp          vss  10f

@@ -42,7 +42,7 @@ xunits     vdd 0 vdd vdd vdd 0 0 0 0
 + 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
 + 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
 + 0 0 0 0 0 0 0 0
-+ inn inp cal_bus iu_feed  unit_array
++ inn inp cal_bus iu_feed 0 0  unit_array
 xbus       cal_bus  cal_bus  vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------

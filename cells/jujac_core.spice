@@ -46,7 +46,7 @@ xunits       vdd vss q0 q1 q2 q3 q4 q5 q6
 + trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31
 + trim32 trim33 trim34
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+ inn inp cal_bus iu_feed  unit_array
++ inn inp cal_bus iu_feed cal en  unit_array
 
 * ------------------------------------------------------------------------------
 * Trim comparator

@@ -64,7 +64,7 @@ xunits     vdd 0 q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6
 + bit0 bit1 bit2 bit3 bit4 bit0 bit1 bit2 bit3 bit4
 + bit0 bit1 bit2 bit3 bit4 bit0 bit1 bit2 bit3 bit4
 + bit0 bit1 bit2 bit3 bit4
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 outp outn cal_bus iu_feed  unit_array
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 outp outn cal_bus iu_feed 0 vdd  unit_array
 
 * A trim step is 0.15% of the cell current, so the solution must hold far finer
 .options reltol=1e-7 abstol=1e-16 vntol=1e-9

@@ -46,7 +46,7 @@ xunits     vdd 0 q 0 0 0 0 0 0 qb vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
 + 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
 + 0 0 0 0 0 0 0 0
-+ outp outn cal_bus iu_feed  unit_array
++ outp outn cal_bus iu_feed 0 0  unit_array
 
 .control
 save v(clk) i(voutp)
