@@ -26,6 +26,17 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Upper vias as 2 x 2 cut arrays in 1.1 um pads
+proc via_stack {x y vias} {
+    foreach via $vias {
+        set metals [dict get {via2 {m2 m3} via3 {m3 m4}} $via]
+        foreach metal $metals {
+            rect $metal [expr {$x - 0.55}] [expr {$y - 0.55}] [expr {$x + 0.55}] [expr {$y + 0.55}]
+        }
+        rect $via [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    }
+}
+
 proc riser {x y1 y2} {
     rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
 }
@@ -93,6 +104,19 @@ device n_cal     nfet_01v8 {w 0.42  l 0.5  nf 1}
 device n_min     nfet_01v8 {w 0.42  l 0.15 nf 1}
 device p_long    pfet_01v8 {w 0.42  l 1    nf 1}
 device p_min     pfet_01v8 {w 0.84  l 0.15 nf 1}
+device p_narrow  pfet_01v8 {w 0.42  l 0.15 nf 1}
+device p_one     pfet_01v8 {w 1     l 0.15 nf 1}
+device p_wide    pfet_01v8 {w 2     l 0.15 nf 1}
+device n_wide    nfet_01v8 {w 1     l 0.15 nf 1}
+device n_sink    nfet_01v8 {w 2.4   l 1    nf 1}
+device follower  nfet_01v8 {w 2     l 0.5  nf 13}
+
+# Draw the pole capacitor at 36 um, past the generator's own 30 um limit,
+# which only its check procedure applies. The deck allows 40 um (capm.6).
+load pole_cap -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+    [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 36 l 36}]
 
 load unit_array -silent
 
@@ -103,20 +127,30 @@ load unit_array -silent
 # of source and drain tracks. The substrate tap runs under vss, the first
 # upper track, so every device lies within 15 um of it (LU.2).
 
+# Cell rows and bias rows have their own tracks. Keep sel_nand and sel_on,
+# the cell rows' top gate tracks, under the switches: they are too high to
+# pass the 4/20 gate pads.
+
 set row_height 36.2
 set device_y   13.6
-set lower {iu_feed ntrim ncas q qb sel t0 t1 t2 t3 t4 q_bar qb_bar gate_p gate_n gate_dump pgate}
-set upper {vss mid source drain trim0 trim1 trim2 trim3 trim4 q_bar qb_bar gate_p gate_n gate_dump
-           gate_p_stack gate_n_stack gate_dump_stack1 gate_dump_stack2 b_mid b_trim0 b_trim4
-           outp outn cal_bus ncas ntrim iu_feed pgate diode_source diode_mid vdd}
+set tracks [dict create \
+    cell,low  {iu_feed ntrim ncas q qb sel t0 t1 t2 t3 t4 q_bar qb_bar gate_p gate_n gate_dump
+               en sel_nand sel_on} \
+    cell,up   {vss mid source drain trim0 trim1 trim2 trim3 trim4 q_bar qb_bar gate_p gate_n gate_dump
+               gate_p_stack gate_n_stack gate_dump_stack1 gate_dump_stack2 sel_nand_stack sel_nand
+               sel_on b_mid b_trim0 b_trim4 outp outn cal_bus vdd} \
+    bias,low  {iu_feed ntrim ncas pgate cal boost_bar boost join_bar join trim_sense} \
+    bias,up   {vss trim_drain diode_source diode_mid iu_feed pgate ncas ntrim trim_sense boost_bar
+               boost join_bar join follow_drain sink_drain pole vdd}]
 
-proc row_base {row} {global row_height; return [expr {($row + 3) * $row_height}]}
+proc row_base {row} {global row_height; return [expr {($row + 4) * $row_height}]}
 
 proc track_y {row side net} {
-    global lower upper
+    global tracks
     set base [row_base $row]
-    set slot [lsearch -exact [expr {$side eq "low" ? $lower : $upper}] $net]
-    if {$slot < 0} {error "no $side track for $net"}
+    set kind [expr {$row < -1 ? "bias" : "cell"}]
+    set slot [lsearch -exact [dict get $tracks $kind,$side] $net]
+    if {$slot < 0} {error "no $side track for $net in row $row"}
     if {$side eq "low"} {
         return [expr {$base + 0.6 + 0.6 * $slot}]
     }
@@ -201,14 +235,27 @@ proc link {row net x} {
 # ------------------------------------------------------------------------------
 
 # Supplies and bias run up the left edge; the outputs run up beside the
-# switches, which keeps some 300 fF of wire off each of them
-set trunks      {vss vdd ntrim iu_feed ncas outp outn cal_bus}
+# switches, which keeps some 300 fF of wire off each of them. en shares its
+# column with trim_drain, which stays in the bias rows.
+
 set trunk_pitch 1.4
+set trunk_rows  [dict create]
 set trunk_at    [dict create]
-foreach net {vss vdd ntrim iu_feed ncas} {
-    dict set trunk_at $net [expr {4.0 + $trunk_pitch * [dict size $trunk_at]}]
+
+foreach {net    column  first  last} {
+         vss         0     -4     8
+         vdd         1     -4     8
+         ntrim       2     -4     8
+         iu_feed     3     -4     8
+         ncas        4     -4     8
+         trim_drain  5     -4    -2
+         en          5      0     8
+         trim_sense  6     -4    -3
+} {
+    dict set trunk_at   $net [expr {4.0 + $trunk_pitch * $column}]
+    dict set trunk_rows $net [list $first $last]
 }
-set dummy_x     [expr {4.0 + 5 * $trunk_pitch + 1.0}]
+set dummy_x     [expr {4.0 + 7 * $trunk_pitch + 1.0}]
 set a_x         [expr {$dummy_x + [dict get $shape big width] + 1.0}]
 set a_width     [expr {[dict get $shape big_x width] + [dict get $shape big_y width] + [dict get $shape big width] + 2.0}]
 set switch_x    [expr {$a_x + $a_width + 1.0}]
@@ -233,16 +280,19 @@ set switches {
     trim0_switch  n_long   source       trim0        t0
     q_invert_n    n_min    q_bar        vss          q
     qb_invert_n   n_min    qb_bar       vss          qb
+    sel_nand_n1   n_min    sel_nand     sel_nand_stack sel
+    sel_nand_n2   n_min    sel_nand_stack vss        en
+    sel_invert_n  n_min    sel_on       vss          sel_nand
     gate_p_n1     n_min    gate_p       vss          q_bar
-    gate_p_n2     n_min    gate_p       vss          sel
+    gate_p_n2     n_min    gate_p       vss          sel_on
     gate_n_n1     n_min    gate_n       vss          qb_bar
-    gate_n_n2     n_min    gate_n       vss          sel
+    gate_n_n2     n_min    gate_n       vss          sel_on
     gate_dump_n1  n_min    gate_dump    vss          q
     gate_dump_n2  n_min    gate_dump    vss          qb
-    gate_dump_n3  n_min    gate_dump    vss          sel
+    gate_dump_n3  n_min    gate_dump    vss          sel_on
     switch_p      n_min    outp         drain        gate_p
     switch_n      n_min    outn         drain        gate_n
-    switch_cal    n_cal    cal_bus      drain        sel
+    switch_cal    n_cal    cal_bus      drain        sel_on
     switch_dump   n_min    vdd          drain        gate_dump
     pwell_end     {}       {}           {}           {}
     trim4_dump    p_long   vdd          trim4        t4
@@ -252,13 +302,16 @@ set switches {
     trim0_dump    p_long   vdd          trim0        t0
     q_invert_p    p_min    q_bar        vdd          q
     qb_invert_p   p_min    qb_bar       vdd          qb
+    sel_nand_p1   p_narrow sel_nand     vdd          sel
+    sel_nand_p2   p_narrow sel_nand     vdd          en
+    sel_invert_p  p_min    sel_on       vdd          sel_nand
     gate_p_p1     p_min    gate_p_stack vdd          q_bar
-    gate_p_p2     p_min    gate_p       gate_p_stack sel
+    gate_p_p2     p_min    gate_p       gate_p_stack sel_on
     gate_n_p1     p_min    gate_n_stack vdd          qb_bar
-    gate_n_p2     p_min    gate_n       gate_n_stack sel
+    gate_n_p2     p_min    gate_n       gate_n_stack sel_on
     gate_dump_p1  p_min    gate_dump_stack1 vdd      q
     gate_dump_p2  p_min    gate_dump_stack2 gate_dump_stack1 qb
-    gate_dump_p3  p_min    gate_dump    gate_dump_stack2 sel
+    gate_dump_p3  p_min    gate_dump    gate_dump_stack2 sel_on
 }
 
 # Well over the PMOS from x1 to x2, its tap along the top within 15 um of
@@ -275,25 +328,35 @@ proc well {row x1 x2 tap_y} {
     tie $row up vdd $tx
 }
 
-proc switch_row {row} {
-    global switches switch_x switch_pitch device_y
-    set x $switch_x
-    foreach net {q_bar qb_bar gate_p gate_n gate_dump} {
+# Line of small devices from x. Nets that are both drain and gate are linked
+# first, then come the NMOS and the PMOS in their well. Fingers alternate
+# drain and source.
+proc strip {row x links devices tap_y} {
+    global shape switch_pitch
+    foreach net $links {
         link $row $net $x
         set x [expr {$x + 0.8}]
     }
     set x [expr {$x + 0.6}]
-    foreach {name kind drain source gate} $switches {
+    foreach {name kind drain source gate} $devices {
         if {$kind eq {}} {
             set well_x [expr {$x + 0.6}]
             set x [expr {$x + 2.0}]
             continue
         }
-        set next [place $kind $x $row [list $drain $source] $gate]
+        set nf [dict get $shape $kind nf]
+        set terminals [lrange [lrepeat $nf $drain $source] 0 $nf]
+        set next [place $kind $x $row $terminals $gate]
         set x [expr {max($next, $x + $switch_pitch)}]
     }
-    well $row $well_x $x 1.6
-    return [expr {$x + 3.0}]
+    well $row $well_x $x $tap_y
+    return $x
+}
+
+proc switch_row {row} {
+    global switches switch_x
+    set links {q_bar qb_bar gate_p gate_n gate_dump sel_nand sel_on}
+    return [expr {[strip $row $switch_x $links $switches 1.6] + 3.0}]
 }
 
 # ------------------------------------------------------------------------------
@@ -308,8 +371,9 @@ for {set row 0} {$row < 8} {incr row} {
     place big [expr {$x + 1.0}] $row {mid source} iu_feed
     set c2_x [switch_row $row]
 }
-foreach net {outp outn cal_bus} {
-    dict set trunk_at $net [expr {$c2_x + $trunk_pitch * ([dict size $trunk_at] - 5)}]
+foreach net {outp outn cal_bus} column {0 1 2} {
+    dict set trunk_at   $net [expr {$c2_x + $trunk_pitch * $column}]
+    dict set trunk_rows $net {0 8}
 }
 set c2_x [expr {$c2_x + 3 * $trunk_pitch}]
 set b_x [expr {$c2_x + 24 * 1.0 + 2.0}]
@@ -346,8 +410,9 @@ foreach row {-1 8} {
 # ------------------------------------------------------------------------------
 
 set row -2
-set x [place big_ten $dummy_x $row {ntrim vss ntrim vss ntrim vss ntrim vss ntrim vss ntrim} ntrim]
-place big_ten [expr {$x + 1.0}] $row {ntrim vss ntrim vss ntrim vss ntrim vss ntrim vss ntrim} ntrim
+set chain [lrange [lrepeat 6 trim_drain vss] 0 10]
+set x [place big_ten $dummy_x $row $chain ntrim]
+place big_ten [expr {$x + 1.0}] $row $chain ntrim
 
 set row -3
 set x [place diode $dummy_x $row {vss diode_mid diode_source diode_mid vss} iu_feed]
@@ -356,8 +421,59 @@ set x [place sink [expr {$x + 1.0}] $row {pgate "" vss} iu_feed]
 set x [place ncas [expr {$x + 1.0}] $row {ncas "" "" "" vss} ncas]
 link $row pgate [expr {$x + 1.0}]
 set well_x [expr {$x + 2.0}]
-set x [place mirror [expr {$x + 3.0}] $row {pgate vdd ncas vdd ntrim} pgate]
+set x [place mirror [expr {$x + 3.0}] $row {pgate vdd ncas vdd trim_sense} pgate]
 well $row $well_x [expr {$x + 0.5}] 2.0
+
+# ------------------------------------------------------------------------------
+# Boost row: cal inverters, join switches, follower, sink and pole capacitor
+# ------------------------------------------------------------------------------
+
+set boost {
+    boost_invert_n  n_min    boost_bar    vss          cal
+    boost_n         n_min    boost        vss          boost_bar
+    join_invert_n   n_min    join_bar     vss          boost_bar
+    join_n          n_min    join         vss          join_bar
+    join_switch     n_min    ntrim        trim_sense   join
+    shift           n_cal    trim_sense   trim_drain   trim_sense
+    shift_bypass    n_min    trim_sense   trim_drain   join
+    follow          follower follow_drain ntrim        trim_sense
+    sink            n_sink   ntrim        sink_drain   iu_feed
+    sink_switch     n_wide   sink_drain   vss          boost
+    pwell_end       {}       {}           {}           {}
+    boost_invert_p  p_min    boost_bar    vdd          cal
+    boost_p         p_min    boost        vdd          boost_bar
+    join_invert_p   p_min    join_bar     vdd          boost_bar
+    join_p          p_min    join         vdd          join_bar
+    follow_switch   p_wide   follow_drain vdd          boost_bar
+    pole_switch     p_one    trim_sense   pole         boost_bar
+}
+
+set row -4
+set x [strip $row $dummy_x {boost_bar boost join_bar join trim_sense} $boost 2.0]
+
+# Put the capacitor over the row's empty end, where nothing else uses met3 or
+# met4. Its top plate leaves on met4 for a met3 island 1.8 um from the bottom
+# plate (capm.11 asks 1.34), and its bottom plate on a met3 tab. Both drop on
+# met2 to the row's tracks.
+set cap_x [expr {$x + 26.0}]
+set cap_y [expr {[row_base $row] + 18.2}]
+box values 0 0 0 0
+getcell pole_cap child 0 0 parent [q $cap_x]um [q $cap_y]um
+select clear
+
+set pole_x [expr {$cap_x - 21.3}]
+rect m4 $pole_x [expr {$cap_y + 0.3}] [expr {$cap_x - 16.0}] [expr {$cap_y + 1.7}]
+via_stack $pole_x [expr {$cap_y + 1.0}] via3
+rect m3 [expr {$pole_x - 0.55}] [expr {$cap_y - 1.55}] [expr {$pole_x + 0.55}] [expr {$cap_y + 1.55}]
+via_stack $pole_x [expr {$cap_y - 1.0}] via2
+riser $pole_x [expr {$cap_y - 1.0}] [track_y $row up pole]
+tie $row up pole $pole_x
+
+set plate_x [expr {$cap_x + 21.0}]
+rect m3 [expr {$cap_x + 18.0}] [expr {$cap_y - 0.55}] $plate_x [expr {$cap_y + 0.55}]
+via_stack $plate_x $cap_y via2
+riser $plate_x $cap_y [track_y $row up vdd]
+tie $row up vdd $plate_x
 
 # ------------------------------------------------------------------------------
 # Trunks, port wires and tracks
@@ -365,16 +481,16 @@ well $row $well_x [expr {$x + 0.5}] 2.0
 
 # The output trunks stop above the bias rows, whose devices pass under them
 set top [row_base 9]
-foreach net $trunks {
+dict for {net rows} $trunk_rows {
+    lassign $rows first last
     set x [trunk_x $net]
-    set bottom [row_base [expr {$net in {outp outn cal_bus} ? 0 : -3}]]
-    rect m2 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $top
+    rect m2 [expr {$x - 0.2}] [row_base $first] [expr {$x + 0.2}] [row_base [expr {$last + 1}]]
 }
 
 # Global nets reach their trunk on every row where they are used
 foreach key [dict keys $span] {
     lassign $key row side net
-    if {$net in $trunks} {tie $row $side $net [trunk_x $net]}
+    if {[dict exists $trunk_at $net]} {tie $row $side $net [trunk_x $net]}
 }
 
 # Port wires to the left edge; the reference cell's inputs are tied off
@@ -391,9 +507,10 @@ for {set row 0} {$row < 8} {incr row} {
         }
     }
 }
+touch -4 low cal 0.5
 
 # Substrate taps under every vss track, from edge to edge
-for {set row -3} {$row <= 8} {incr row} {
+for {set row -4} {$row <= 8} {incr row} {
     touch $row up vss 1.0
     touch $row up vss [expr {$right_x + 1.0}]
 }
@@ -415,9 +532,10 @@ proc port_label {name x y layer} {
     label $name c $layer
 }
 
-foreach net {vdd vss iu_feed outp outn cal_bus} {
+foreach net {vdd vss iu_feed outp outn cal_bus en} {
     port_label $net [trunk_x $net] [expr {$top - 0.5}] metal2
 }
+port_label cal 0.5 [track_y -4 low cal] metal1
 for {set row 0} {$row < 8} {incr row} {
     set bits {t0 t1 t2 t3 t4}
     port_label sel$row 0.5 [track_y $row low sel] metal1

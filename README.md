@@ -42,7 +42,7 @@ The blocks are listed in the following table.
 | jujac_core | cells/jujac_core.spice | The whole modulator, with the trim ports brought out |
 | trim_sar | rtl/trim_sar.sv | Successive-approximation trim search |
 
-The drawn unit array is shown below (549 by 434 um). Each row holds one half of cell r, the switches of cell r and the other half of cell 7-r, so every cell's halves are point-symmetric about the centre, with dummy rows above and below and the array diode, cascode and trim bias in the two rows at the bottom.
+The drawn unit array is shown below (565 by 471 um). Each row holds one half of cell r, the switches of cell r with its select gate and the other half of cell 7-r, so every cell's halves are point-symmetric about the centre, with dummy rows above and below, the array diode, cascode and trim bias in the two rows beneath them, and the ntrim boost with its pole capacitor in the bottom row.
 
 ![Unit array layout](doc/unit_array_layout.png)
 
