@@ -107,8 +107,14 @@ xfollow          follow_drain trim_sense ntrim vss sky130_fd_pr__nfet_01v8   w=2
 xsink            ntrim iu_feed sink_drain vss   sky130_fd_pr__nfet_01v8      w=2.4   l=1     ad=0.696 as=0.696 pd=5.38  ps=5.38  $ about 5 uA, its gm holds the 150 pF
 xsink_switch     sink_drain boost vss vss       sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off in conversion
 xpole_switch     trim_sense boost_bar pole vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off in conversion
-* Tie the capacitor to vdd, so the drain rises with the supply and the
-* follower starts at once
-xpole            pole vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF for the dominant pole, 60 degrees with the follower at 5 uA
+* Split the pole between vdd and vss, so the supply ramp carries the drain to
+* two thirds of the rail, near its working level. Tied to vdd alone it
+* started at the rail, ntrim overshot and the drain took 40 us to recover.
+xpole_top        pole vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ with the next, 2.7 pF for 60 degrees with the follower at 5 uA
+xpole_bottom     pole vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ a third of the pole, for two thirds of the rail
+
+* Take back the charge that the drain's wiring gives ntrim when the diode
+* closes, 43 fC on the extracted array, as boost falls by the rail
+xrelease_trim    ntrim boost sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 25 fF, 45 fC at 1.8 V
 
 .ends unit_array
