@@ -111,12 +111,16 @@ device n_wide    nfet_01v8 {w 1     l 0.15 nf 1}
 device n_sink    nfet_01v8 {w 2.4   l 1    nf 1}
 device follower  nfet_01v8 {w 2     l 0.5  nf 13}
 
-# Draw the pole capacitor at 36 um, past the generator's own 30 um limit,
-# which only its check procedure applies. The deck allows 40 um (capm.6).
-load pole_cap -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw \
-    [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 36 l 36}]
+foreach {name size} {
+    pole_top      30
+    pole_bottom   21
+    release_trim  3.2
+} {
+    load $name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+        [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size]]
+}
 
 load unit_array -silent
 
@@ -451,29 +455,37 @@ set boost {
 set row -4
 set x [strip $row $dummy_x {boost_bar boost join_bar join trim_sense} $boost 2.0]
 
-# Put the capacitor over the row's empty end, where nothing else uses met3 or
-# met4. Its top plate leaves on met4 for a met3 island 1.8 um from the bottom
-# plate (capm.11 asks 1.34), and its bottom plate on a met3 tab. Both drop on
-# met2 to the row's tracks.
-set cap_x [expr {$x + 26.0}]
-set cap_y [expr {[row_base $row] + 18.2}]
-box values 0 0 0 0
-getcell pole_cap child 0 0 parent [q $cap_x]um [q $cap_y]um
-select clear
+# Put the capacitors over the row's empty end, where nothing else uses met3
+# or met4. Each top plate leaves on met4 for a met3 island 1.8 um from its
+# bottom plate (capm.11 asks 1.34), each bottom plate on a met3 tab. Both
+# drop on met2 to the row's tracks.
+proc capacitor {name size x row top bottom} {
+    set cap_x [expr {$x + 3.85 + $size / 2.0}]
+    set cap_y [expr {[row_base $row] + 18.2}]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [q $cap_x]um [q $cap_y]um
+    select clear
 
-set pole_x [expr {$cap_x - 21.3}]
-rect m4 $pole_x [expr {$cap_y + 0.3}] [expr {$cap_x - 16.0}] [expr {$cap_y + 1.7}]
-via_stack $pole_x [expr {$cap_y + 1.0}] via3
-rect m3 [expr {$pole_x - 0.55}] [expr {$cap_y - 1.55}] [expr {$pole_x + 0.55}] [expr {$cap_y + 1.55}]
-via_stack $pole_x [expr {$cap_y - 1.0}] via2
-riser $pole_x [expr {$cap_y - 1.0}] [track_y $row up pole]
-tie $row up pole $pole_x
+    set top_x [expr {$cap_x - $size / 2.0 - 3.3}]
+    rect m4 $top_x [expr {$cap_y + 0.3}] [expr {$cap_x - $size / 2.0 + 2.0}] [expr {$cap_y + 1.7}]
+    via_stack $top_x [expr {$cap_y + 1.0}] via3
+    rect m3 [expr {$top_x - 0.55}] [expr {$cap_y - 1.55}] [expr {$top_x + 0.55}] [expr {$cap_y + 1.55}]
+    via_stack $top_x [expr {$cap_y - 1.0}] via2
+    riser $top_x [expr {$cap_y - 1.0}] [track_y $row up $top]
+    tie $row up $top $top_x
 
-set plate_x [expr {$cap_x + 21.0}]
-rect m3 [expr {$cap_x + 18.0}] [expr {$cap_y - 0.55}] $plate_x [expr {$cap_y + 0.55}]
-via_stack $plate_x $cap_y via2
-riser $plate_x $cap_y [track_y $row up vdd]
-tie $row up vdd $plate_x
+    set bottom_x [expr {$cap_x + $size / 2.0 + 3.0}]
+    rect m3 [expr {$cap_x + $size / 2.0}] [expr {$cap_y - 0.55}] $bottom_x [expr {$cap_y + 0.55}]
+    via_stack $bottom_x $cap_y via2
+    riser $bottom_x $cap_y [track_y $row up $bottom]
+    tie $row up $bottom $bottom_x
+    return [expr {$bottom_x + 0.55}]
+}
+
+# Release capacitor first, which keeps ntrim's track short
+set x [capacitor release_trim 3.2 [expr {$x + 4.15}] $row ntrim boost]
+set x [capacitor pole_top     30  [expr {$x + 2.0}]  $row pole  vdd]
+capacitor        pole_bottom  21  [expr {$x + 2.0}]  $row pole  vss
 
 # ------------------------------------------------------------------------------
 # Trunks, port wires and tracks
