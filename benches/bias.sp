@@ -4,7 +4,8 @@ JUJAC bias generator start-up against its operating point
 * ==============================================================================
 .include cells/unit_array.spice
 
-.param ramp = 1u
+.param ramp    = 1u
+.param release = 1
 
 * ------------------------------------------------------------------------------
 * Supply and reference
@@ -49,7 +50,11 @@ xunits     vdd 0 vdd vdd vdd 0 0 0 0
 + 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
 + 0 0 0 0 vdd  0 0 0 0 vdd  0 0 0 0 vdd
 + 0 0 0 0 0 0 0 0
-+ outp outn cal_bus iu_array 0 0  unit_array
++ outp outn cal_bus iu_array cal_array 0  unit_array
+
+* cal rises with the rail, as the logic's reset holds it, and falls at release
+vcal_array cal_source 0    dc 0     pwl(0 0 {ramp} {vdd} {release} {vdd} {release+5n} 0)
+rcal_array cal_source cal_array 1k
 
 * integ1's inputs, which come up with the rail
 voutp      outp     0      dc 1.0   pwl(0 0 {ramp} 1.0)
@@ -85,8 +90,8 @@ if $sim_status = 0
   echo "kick_gate_mv = $&kick_gate_mv"
   set op_values = ( $&nb_v $&nbc_v $&pb_v $&pbc_v $&iu_feed_v $&feed_na )
 
-  * The array's cascode and trim gates, outside the row, since ntrim takes
-  * about 390 us after a ramp to come within 2 mV
+  * The array's cascode and trim gates, outside the startup row, ntrim in rows
+  * of its own
   let ncas_v = v(xunits.ncas)
   let ntrim_v = v(xunits.ntrim)
   echo "ncas_v_op = $&ncas_v"
@@ -115,6 +120,8 @@ foreach case 1u 1m
     let bound_s = 1u
   end
   set stop = "$&stop_s"
+  let settle_s = ramp_s + 30u
+  set settle = "$&settle_s"
   set bound = "$&bound_s"
   tran 10n $stop 0 $bound
   let last = length(time) - 1
@@ -142,6 +149,10 @@ foreach case 1u 1m
     echo "iu_feed_v_ramp_$case = $&iu_feed_v"
     echo "iu_feed_na_ramp_$case = $&feed_na"
     echo "settle_us_ramp_$case = $&settle_us"
+    meas tran ntrim_settled find v(xunits.ntrim) at=$settle
+    let ntrim_settle_mv = 1000*(ntrim_settled - $ntrim_op)
+    echo "ntrim_settle_mv_ramp_$case = $&ntrim_settle_mv"
+    set ntrim_settle_$case = "$&ntrim_settle_mv"
     let ncas_from_op_mv = 1000*(v(xunits.ncas)[last] - $ncas_op)
     let ntrim_from_op_mv = 1000*(v(xunits.ntrim)[last] - $ntrim_op)
     echo "ncas_mv_from_op_ramp_$case = $&ncas_from_op_mv"
@@ -149,6 +160,40 @@ foreach case 1u 1m
     set ramp_$case = ( $&nb_v $&nbc_v $&pb_v $&pbc_v $&iu_feed_v $&feed_na )
   else
     echo "transient after the $case ramp failed"
+    set failed = 1
+  end
+end
+
+* ------------------------------------------------------------------------------
+* ntrim boost let go
+* ------------------------------------------------------------------------------
+* Release cal 700 us after a 1 us ramp, as done does after the search, and
+* read ntrim's largest step from its operating point over the next 100 us
+if $failed = 0
+  alterparam ramp = 1u
+  alterparam release = 700u
+  reset
+  optran 1 1 1 0 10u 0
+  save v(xunits.ntrim)
+  tran 100n 800u 0 1u
+  if $sim_status = 0
+    meas tran ntrim_held find v(xunits.ntrim) at=699u
+    meas tran ntrim_high max v(xunits.ntrim) from=700u to=800u
+    meas tran ntrim_low  min v(xunits.ntrim) from=700u to=800u
+    let held_mv = 1000*(ntrim_held - $ntrim_op)
+    let high_mv = 1000*(ntrim_high - $ntrim_op)
+    let low_mv  = 1000*(ntrim_low - $ntrim_op)
+    let release_mv = max(abs(high_mv), abs(low_mv))
+    echo "ntrim_held_mv = $&held_mv"
+    echo "ntrim_release_high_mv = $&high_mv"
+    echo "ntrim_release_low_mv = $&low_mv"
+    echo "ntrim_release_mv = $&release_mv"
+    let settle_1u = abs($ntrim_settle_1u)
+    let settle_1m = abs($ntrim_settle_1m)
+    let settle_mv = max(settle_1u, settle_1m)
+    echo "ntrim_settle_mv = $&settle_mv"
+  else
+    echo "transient of the release failed"
     set failed = 1
   end
 end

@@ -117,7 +117,7 @@ xunits     vdd 0 q0 q1 q2 q3 q4 q5 q6
 + trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31
 + trim32 trim33 trim34
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+ outp outn cal_bus iu_feed cal en  unit_array
++ outp outn cal_bus iu_feed array_cal en  unit_array
 
 xcopier    vdd 0 cal_bus en store sense clk cmp pb  trim_comparator
 ccmp       cmp      0      5f    $ wire
@@ -126,6 +126,15 @@ ccmp       cmp      0      5f    $ wire
 * Trim search and control lines
 * ------------------------------------------------------------------------------
 .include benches/trim_search.sp
+
+* Hold the array's cal high from the operating point, where the logic's lines
+* are still low, so the ntrim boost is settled before the first reading. The
+* logic's cal takes over within the first cycle and falls at done.
+.model array_cal_or d_or(rise_delay=1n fall_delay=1n)
+vcal_hold  cal_hold 0      pwl(0 {vdd} 1u {vdd} {1u+edge} 0)
+acal_hold  [cal_hold] [d_cal_hold] input_bridge
+acal_or    [d_cal d_cal_hold] d_array_cal array_cal_or
+x_array_cal vdd 0 d_array_cal array_cal control_line
 
 * ------------------------------------------------------------------------------
 * Run and figures

@@ -22,9 +22,9 @@ vclk       clk_src  0      pwl(0n 0 1n {0.2*vdd} 1.5n {0.3*vdd} 2n {0.4*vdd} 2.5
 rclk       clk_src  clk    1k
 cclk       clk      0      10f   $ wire
 
-* hold reset 400 us, until the trim bias has settled after the supply ramp, and
-* release it between edges
-vreset     rst_src  0      pwl(0 0 400.88u 0 400.89u {vdd})
+* hold reset 31.5 us past the supply ramp, once the ntrim boost has settled,
+* and release it between edges
+vreset     rst_src  0      pwl(0 0 41.50u 0 41.51u {vdd})
 rreset     rst_src  rst_n  1k
 creset     rst_n    0      10f   $ wire
 
@@ -65,7 +65,7 @@ save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(cal) v(done) v(inp) v(inn) v(xc
 * Bound the step at 50 ns. Unbounded, trap grows it to the print step and the
 * flash latches codes that are not thermometer codes; at 100 ns its ringing
 * still flipped latches between clock edges in 1 to 4 of 760 dc cycles at tt.
-tran 244.140625n 1400u 0 50n
+tran 244.140625n 1040u 0 50n
 meas tran done_time   when v(done)=0.9 rise=1
 meas tran cal_time    when v(cal)=0.9 fall=1
 let done_late = done_time + 100n

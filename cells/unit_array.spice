@@ -81,7 +81,7 @@ xtrim_diode19   trim_drain ntrim vss vss            sky130_fd_pr__nfet_01v8     
 * ------------------------------------------------------------------------------
 * While cal is high the trim diode's drain leaves ntrim and drives a follower
 * onto it, so the loop makes the diode itself carry the feed, and ntrim is
-* within 0.5 mV of its level 25 us after the supply ramp instead of 390 us.
+* within 1.4 mV of its level 30 us after the supply ramp instead of 390 us.
 * Hold the boost through the search. After the supply ramp the series trim
 * stacks draw charge from ntrim for hundreds of microseconds, which the feed
 * alone would answer with a sag of 2 to 4 mV.
