@@ -1,29 +1,32 @@
 * ==============================================================================
 * integ1.spice    First integrator, cross-coupled PMOS cascode mirrors
 * ==============================================================================
-* Half-circuit capacitance is 2 x 5.5 pF floating MIM plus the 10 pF photodiode
-* and about 1 pF of gates, so one unit (Iu T, 0.82 pC) is 25.6 mV differential.
+* Half-circuit capacitance is 2 x 4.4 pF floating MIM plus the 10 pF photodiode
+* and about 3 pF of gates, so one unit (Iu T, 0.82 pC) is 25.6 mV differential.
 
 .subckt integ1 vdd vss inp inn cal o2p o2n o1p o1n pbc
 
 * ------------------------------------------------------------------------------
 * Diode and cross-coupled sources
 * ------------------------------------------------------------------------------
-XMdiode_p     diode_p   inp   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=7  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ L 7 for flicker, lvt for headroom
-XMdiode_pc    inp       pbc   diode_p   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=1  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ wide-swing cascode
-XMcross_p     cross_p   inn   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=7  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ equal to diode, cancels its conductance
-XMcross_pc    inp       pbc   cross_p   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=1  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ cascode
-XMdiode_n     diode_n   inn   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=7  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ as diode_p
-XMdiode_nc    inn       pbc   diode_n   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=1  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ cascode
-XMcross_n     cross_n   inp   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=7  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ as cross_p
-XMcross_nc    inn       pbc   cross_n   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=1  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ cascode
+* Draw each cross device 57/56 as long as its diode, on a 0.35 um unit, so the
+* cancellation stays 1/57 short (leak near 890 Hz) and three sigma of mismatch
+* cannot overshoot it. Equal devices leaked at -50 Hz in an ss_cold sample.
+XMdiode_p     diode_p   inp   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=14.7 l=19.6  ad=4.263 as=4.263 pd=29.98 ps=29.98  $ 56 units, Vsg of the old 5/7, 288 um2 for match, lvt for headroom
+XMdiode_pc    inp       pbc   diode_p   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10   l=2  ad=2.9 as=2.9 pd=20.58 ps=20.58  $ wide-swing cascode, W/L as before, 20 um2 for match
+XMcross_p     cross_p   inn   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=14.7 l=19.95 ad=4.263 as=4.263 pd=29.98 ps=29.98  $ 57 units, gm 1/57 short of the diode
+XMcross_pc    inp       pbc   cross_p   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10   l=2  ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as diode_pc
+XMdiode_n     diode_n   inn   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=14.7 l=19.6  ad=4.263 as=4.263 pd=29.98 ps=29.98  $ as diode_p
+XMdiode_nc    inn       pbc   diode_n   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10   l=2  ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as diode_pc
+XMcross_n     cross_n   inp   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=14.7 l=19.95 ad=4.263 as=4.263 pd=29.98 ps=29.98  $ as cross_p
+XMcross_nc    inn       pbc   cross_n   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10   l=2  ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as diode_pc
 
 * ------------------------------------------------------------------------------
 * Integrating capacitor
 * ------------------------------------------------------------------------------
 * Two halves in opposite sense keep the plates' parasitics equal on both sides
-XCint_a       inp       inn   sky130_fd_pr__cap_mim_m3_1  w=52.4 l=52.4                                               $ 5.5 pF
-XCint_b       inn       inp   sky130_fd_pr__cap_mim_m3_1  w=52.4 l=52.4                                               $ 5.5 pF
+XCint_a       inp       inn   sky130_fd_pr__cap_mim_m3_1  w=46.87 l=46.87                                               $ 4.4 pF, 5.5 pF less the larger gates' share
+XCint_b       inn       inp   sky130_fd_pr__cap_mim_m3_1  w=46.87 l=46.87                                               $ 4.4 pF, 5.5 pF less the larger gates' share
 
 * ------------------------------------------------------------------------------
 * Outputs to d2s

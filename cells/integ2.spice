@@ -1,7 +1,7 @@
 * ==============================================================================
 * integ2.spice    Second integrator, cross-coupled NMOS cascode mirrors
 * ==============================================================================
-* Half-circuit capacitance is 2 x 1.9 pF floating MIM plus about 0.3 pF of
+* Half-circuit capacitance is 2 x 1.71 pF floating MIM plus about 0.7 pF of
 * gates, so one unit of x2 (50 nA T per unit of x1) is about 6 mV differential.
 
 .subckt integ2 vdd vss inp inn cal o2p o2n nbc pb pbc
@@ -19,20 +19,23 @@ XMfeed_nc     inn       pbc   feed_nm   vdd  sky130_fd_pr__pfet_01v8_lvt  w=2   
 * ------------------------------------------------------------------------------
 * Diode and cross-coupled sinks
 * ------------------------------------------------------------------------------
-XMdiode_p     diode_p   inp   vss       vss  sky130_fd_pr__nfet_01v8      w=0.5   l=8  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vov near 0.2 V at 0.32 uA
-XMdiode_pc    inp       nbc   diode_p   vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ wide-swing cascode
-XMcross_p     cross_p   inn   vss       vss  sky130_fd_pr__nfet_01v8      w=0.5   l=8  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ equal to diode
-XMcross_pc    inp       nbc   cross_p   vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ cascode
-XMdiode_n     diode_n   inn   vss       vss  sky130_fd_pr__nfet_01v8      w=0.5   l=8  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as diode_p
-XMdiode_nc    inn       nbc   diode_n   vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ cascode
-XMcross_n     cross_n   inp   vss       vss  sky130_fd_pr__nfet_01v8      w=0.5   l=8  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as cross_p
-XMcross_nc    inn       nbc   cross_n   vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ cascode
+* Draw each cross device 81/80 as long as its diode, on a 0.24 um unit, so the
+* cancellation stays 1/81 short (leak near 770 Hz) and three sigma of mismatch
+* cannot overshoot it. Equal devices leaked at -840 Hz in a tt sample.
+XMdiode_p     diode_p   inp   vss       vss  sky130_fd_pr__nfet_01v8      w=1.12  l=19.2  ad=0.325 as=0.325 pd=2.82 ps=2.82  $ 80 units, Vgs of the old 0.5/8, 21.5 um2 for match
+XMdiode_pc    inp       nbc   diode_p   vss  sky130_fd_pr__nfet_01v8      w=2     l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wide-swing cascode, W/L as before, 8 um2 for match
+XMcross_p     cross_p   inn   vss       vss  sky130_fd_pr__nfet_01v8      w=1.12  l=19.44 ad=0.325 as=0.325 pd=2.82 ps=2.82  $ 81 units, gm 1/81 short of the diode
+XMcross_pc    inp       nbc   cross_p   vss  sky130_fd_pr__nfet_01v8      w=2     l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as diode_pc
+XMdiode_n     diode_n   inn   vss       vss  sky130_fd_pr__nfet_01v8      w=1.12  l=19.2  ad=0.325 as=0.325 pd=2.82 ps=2.82  $ as diode_p
+XMdiode_nc    inn       nbc   diode_n   vss  sky130_fd_pr__nfet_01v8      w=2     l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as diode_pc
+XMcross_n     cross_n   inp   vss       vss  sky130_fd_pr__nfet_01v8      w=1.12  l=19.44 ad=0.325 as=0.325 pd=2.82 ps=2.82  $ as cross_p
+XMcross_nc    inn       nbc   cross_n   vss  sky130_fd_pr__nfet_01v8      w=2     l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as diode_pc
 
 * ------------------------------------------------------------------------------
 * Integrating capacitor
 * ------------------------------------------------------------------------------
-XCint_a       inp       inn   sky130_fd_pr__cap_mim_m3_1  w=30.8 l=30.8                                                $ 1.9 pF
-XCint_b       inn       inp   sky130_fd_pr__cap_mim_m3_1  w=30.8 l=30.8                                                $ 1.9 pF
+XCint_a       inp       inn   sky130_fd_pr__cap_mim_m3_1  w=29.22 l=29.22                                                $ 1.71 pF, 1.9 pF less the larger gates' share
+XCint_b       inn       inp   sky130_fd_pr__cap_mim_m3_1  w=29.22 l=29.22                                                $ 1.71 pF, 1.9 pF less the larger gates' share
 
 * ------------------------------------------------------------------------------
 * Outputs to d2s
