@@ -25,6 +25,7 @@ LEVELS_1    = numpy.round(numpy.arange(-0.30, 0.30001, 0.025), 4)
 LEVELS_2    = numpy.round(numpy.arange(-0.50, 0.50001, 0.04), 4)
 LIMIT_DRIFT = 0.5            # of Iu, holding current that marks an integrator's limit
 UNIT        = 420e-9
+LEAK_POLE_HZ = (0.0, 1600.0)  # range of the integrator rows, as the model's check_parameters
 
 
 # ------------------------------------------------------------------------------
@@ -75,6 +76,16 @@ def admittances(figures):
 
 def leak_pole_hz(parameters, integrator):
     return parameters[f"{integrator}_conductance_s"] / (2 * math.pi * parameters[f"{integrator}_capacitance_f"])
+
+
+def check_leak_poles(parameters):
+    """Refuse a fitted leak pole outside the integrator rows' range, as the model does."""
+    low, high = LEAK_POLE_HZ
+    for integrator in ("integ1", "integ2"):
+        pole = leak_pole_hz(parameters, integrator)
+        if not low <= pole <= high:
+            raise SimulationError(f"{integrator}'s fitted leak pole of {pole:.1f} Hz lies outside "
+                                  f"{low:.0f} to {high:.0f} Hz")
 
 
 def loop_blocks(folder, header, netlist):
@@ -359,6 +370,11 @@ def main():
 
     try:
         parameters, report, cpu = fit(folder, header, netlist, supply)
+        # Poles of this mismatch sample, printed before the check that refuses
+        # one outside the integrator rows' range
+        for integrator in ("integ1", "integ2"):
+            print(f"{integrator}_leak_pole_hz = {leak_pole_hz(parameters, integrator):.1f}")
+        check_leak_poles(parameters)
         parameters_path = folder / "model_parameters.txt"
         write_parameters(parameters, parameters_path,
                          f"corner {corner}, mismatch seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
@@ -394,10 +410,6 @@ def main():
     print(f"share_offset_pct = {report['share_offset_pct']:.4f}")
     print(f"bus_ratio_spread_pct = {report['bus_ratio_spread_pct']:.4f}")
     print(f"input_noise_pa = {1e12 * math.sqrt(parameters['noise_white_a2hz'] * (2e3 - 1) + parameters['noise_flicker_a2'] * math.log(2e3)):.1f}")
-    # Poles of this mismatch sample; the integ bench reads nominal devices, and
-    # mismatch moves integ1's by some hundreds of hertz either way
-    print(f"integ1_leak_pole_hz = {leak_pole_hz(parameters, 'integ1'):.1f}")
-    print(f"integ2_leak_pole_hz = {leak_pole_hz(parameters, 'integ2'):.1f}")
     print(f"delay_ns = {1e9 * parameters['delay_s']:.2f}")
     print(f"sndr_db = {best[1]:.2f}")
     print(f"sfdr_db = {best[2]:.2f}")

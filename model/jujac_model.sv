@@ -16,6 +16,9 @@ module jujac_model;
   localparam int               DECISIONS      = CELLS * BITS;
   localparam logic [CELLS-1:0] BALANCED       = 7'b0001111;  // latch reset pattern
   localparam real              PI             = 3.14159265358979323846;
+  // Range of the integrator rows in signoff (min 0, max 1600 Hz)
+  localparam real              LEAK_POLE_MIN_HZ = 0.0;
+  localparam real              LEAK_POLE_MAX_HZ = 1600.0;
 
   // Flicker poles, two a decade, from 0.1 Hz to 1 MHz
   localparam int               FLICKER_POLES  = 15;
@@ -211,17 +214,26 @@ module jujac_model;
     check_parameters(path);
   endtask
 
+  function automatic real leak_pole_hz(real conductance, real capacitance);
+    return conductance / (2.0 * PI * capacitance);
+  endfunction
+
   task automatic check_parameters(string path);
     if (clock_hz <= 0.0 || integ1_capacitance <= 0.0 || integ2_capacitance <= 0.0)
       $fatal(1, "parameters: %s: clock and capacitances must be positive", path);
-    // A mismatch sample can overshoot an integrator's cross-coupled cancellation,
-    // which leaves a right half-plane leak pole that the loop holds. Refuse only
-    // poles beyond a quarter of the clock, which no longer describe an integrator.
-    if (integ1_conductance / integ1_capacitance >= PI * clock_hz / 2.0
-        || -integ1_conductance / integ1_capacitance >= PI * clock_hz / 2.0
-        || integ2_conductance / integ2_capacitance >= PI * clock_hz / 2.0
-        || -integ2_conductance / integ2_capacitance >= PI * clock_hz / 2.0)
-      $fatal(1, "parameters: %s: a leak pole lies beyond a quarter of the clock", path);
+    // Each leak pole must lie in the range of the integrator rows (integrator_
+    // stability and integrator_mismatch): in the left half-plane, at most
+    // 1600 Hz. A pole of the right half-plane, which a mismatch sample gave when
+    // the cross-coupled cancellation overshot, describes a circuit that misses
+    // those rows, so it is refused rather than modelled.
+    if (leak_pole_hz(integ1_conductance, integ1_capacitance) < LEAK_POLE_MIN_HZ
+        || leak_pole_hz(integ1_conductance, integ1_capacitance) > LEAK_POLE_MAX_HZ)
+      $fatal(1, "parameters: %s: integ1's leak pole of %.1f Hz lies outside %.0f to %.0f Hz", path,
+             leak_pole_hz(integ1_conductance, integ1_capacitance), LEAK_POLE_MIN_HZ, LEAK_POLE_MAX_HZ);
+    if (leak_pole_hz(integ2_conductance, integ2_capacitance) < LEAK_POLE_MIN_HZ
+        || leak_pole_hz(integ2_conductance, integ2_capacitance) > LEAK_POLE_MAX_HZ)
+      $fatal(1, "parameters: %s: integ2's leak pole of %.1f Hz lies outside %.0f to %.0f Hz", path,
+             leak_pole_hz(integ2_conductance, integ2_capacitance), LEAK_POLE_MIN_HZ, LEAK_POLE_MAX_HZ);
     if (integ1_limit <= 0.0 || integ2_limit <= 0.0)
       $fatal(1, "parameters: %s: a state limit is not positive", path);
     if (delay < 0.0 || delay >= 0.5 / clock_hz)

@@ -249,6 +249,41 @@ def test_bad_parameter_file_fails(model, tmp_path, changes, drop, message):
     assert message in result.stdout + result.stderr
 
 
+@pytest.mark.parametrize("case, message", [
+    ("model_parameters_leak_negative.txt", "integ2's leak pole of -354.0 Hz lies outside 0 to 1600 Hz"),
+    ("model_parameters_leak_high.txt", "integ1's leak pole of 1700.0 Hz lies outside 0 to 1600 Hz"),
+])
+def test_leak_pole_outside_the_rows_is_refused(model, case, message):
+    """A leak pole of the right half-plane or above the rows' 1600 Hz is refused, not modelled."""
+    parameters = ROOT / "tests" / "cases" / case
+    result = subprocess.run([str(model), f"+parameters={parameters}", "+cycles=16"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("case, integrator", [
+    ("model_parameters_leak_negative.txt", "integ2"),
+    ("model_parameters_leak_high.txt", "integ1"),
+])
+def test_model_bench_refuses_the_same_poles(case, integrator):
+    from jujac import model_bench
+    parameters = {}
+    for line in (ROOT / "tests" / "cases" / case).read_text().splitlines():
+        words = line.split("#")[0].split()
+        if len(words) == 2 and words[0].startswith("integ") and words[0].endswith(("_f", "_s")):
+            parameters[words[0]] = float(words[1])
+    with pytest.raises(model_bench.SimulationError, match=f"{integrator}'s fitted leak pole"):
+        model_bench.check_leak_poles(parameters)
+
+
+def test_model_bench_accepts_the_example_poles():
+    from jujac import model_bench
+    parameters = {"integ1_capacitance_f": 16e-12, "integ1_conductance_s": 1.00531e-08,
+                  "integ2_capacitance_f": 4e-12, "integ2_conductance_s": 2.51327e-09}
+    model_bench.check_leak_poles(parameters)
+
+
 def test_missing_parameter_file_fails(model, tmp_path):
     result = subprocess.run([str(model), f"+parameters={tmp_path / 'none.txt'}"],
                             capture_output=True, text=True, timeout=60)
