@@ -67,6 +67,25 @@ hold: layout-draw
 	$(PYTHON) -m jujac.hold record $(HOLD_RUN) --output $(HOLD_RECORD) || status=1; \
 	exit $$status
 
+OVERLOAD_RUN     ?= $(BUILD)/overload
+OVERLOAD_RECORD  ?= $(ROOT)/doc/overload.md
+OVERLOAD_CORNER  ?= tt
+OVERLOAD_SAMPLE  ?= 1
+OVERLOAD_WHY     ?= the sample of the highest leak pole in the integ bench, integ2 at 1130 Hz
+OVERLOAD_SAMPLES := $(if $(filter 1,$(OVERLOAD_SAMPLE)),2,$(OVERLOAD_SAMPLE))
+
+.PHONY: overload
+
+# signoff runs samples 1 to N and never one alone, so the chosen sample runs
+# with those before it, three at a time, then the generated record, written
+# even when a run fails. About 12 CPU minutes a sample at tt, outside CI.
+overload: layout-draw
+	signoff sim $(CONFIG) overload --corner $(OVERLOAD_CORNER) --samples $(OVERLOAD_SAMPLES) -j 3 --out $(OVERLOAD_RUN); \
+	status=$$?; \
+	$(PYTHON) -m jujac.overload record $(OVERLOAD_RUN) --corner $(OVERLOAD_CORNER) --sample $(OVERLOAD_SAMPLE) \
+	    --why "$(OVERLOAD_WHY)" --output $(OVERLOAD_RECORD) || status=1; \
+	exit $$status
+
 CAL_RUN       ?= $(BUILD)/cal/$(CORNER_NAME)_$(SEED)
 MODEL_RUN     ?= $(BUILD)/model_runs/$(CORNER_NAME)
 CAL_FIGURES   := $(foreach cell,0 1 2 3 4 5 6,unit_current_before_$(cell) unit_current_after_$(cell))
