@@ -78,7 +78,7 @@ OVERLOAD_SAMPLES := $(if $(filter 1,$(OVERLOAD_SAMPLE)),2,$(OVERLOAD_SAMPLE))
 
 # signoff runs samples 1 to N and never one alone, so the chosen sample runs
 # with those before it, three at a time, then the generated record, written
-# even when a run fails. About 12 CPU minutes a sample at tt, outside CI.
+# even when a run fails. About 28 CPU minutes a sample at tt, outside CI.
 overload: layout-draw
 	signoff sim $(CONFIG) overload --corner $(OVERLOAD_CORNER) --samples $(OVERLOAD_SAMPLES) -j 3 --out $(OVERLOAD_RUN); \
 	status=$$?; \

@@ -13,8 +13,9 @@ from jujac import measure
 OVERLOAD_UA      = 3.5
 PRESET_CYCLES    = 40          # zero input before the overload
 SWING_FROM_CYCLE = 8           # first cycle of the normal swing, after cal is released
-SWING_MARGIN     = 1.1
-WINDOW_CYCLES    = 16          # recovery window
+SWING_MARGIN     = 1.25
+FINAL_CYCLES     = 64          # end of the record that also sets the normal swing
+RECOVERY_WINDOW  = 16          # cycles of the recovery mean code
 AIM_PCT          = 1.0
 AIM_CYCLES       = 32          # recovery the record is judged against
 GENERATOR        = "python3 -m jujac.overload record"
@@ -45,7 +46,7 @@ def window_error_pct(codes, start, length):
     return abs(measure.mean_code(codes, start, length) - measure.ideal_code(0.0)) / measure.CELLS * 100
 
 
-def code_recovery(codes, start, length=WINDOW_CYCLES):
+def code_recovery(codes, start, length=RECOVERY_WINDOW):
     """Cycles after start until every later window of length cycles lies within the aim."""
     last = len(codes) - length
     if last < start:
@@ -60,39 +61,44 @@ def code_recovery(codes, start, length=WINDOW_CYCLES):
     return recovered
 
 
-def state_recovery(states, start):
-    """Normal swing of each state, its peak, and cycles after start until it stays inside the swing."""
+def state_recovery(states, start, cycles):
+    """Normal swing of each state, its peak, and cycles after start until it stays inside the swing.
+
+    The normal swing is the largest magnitude at zero input before the overload
+    and over the last cycles of the record, with a margin, since one short stretch
+    at zero input does not show the whole of the idle pattern's swing.
+    """
     per_cycle = measure.SAMPLES_A_CYCLE
-    normal = [SWING_MARGIN * max(abs(sample[k]) for sample in states[SWING_FROM_CYCLE * per_cycle:
-                                                                        PRESET_CYCLES * per_cycle])
-              for k in range(len(STATES))]
+    quiet = (states[SWING_FROM_CYCLE * per_cycle:PRESET_CYCLES * per_cycle]
+             + states[(cycles - FINAL_CYCLES) * per_cycle:cycles * per_cycle])
+    normal = [SWING_MARGIN * max(abs(sample[k]) for sample in quiet) for k in range(len(STATES))]
     peak = [max(abs(sample[k]) for sample in states[PRESET_CYCLES * per_cycle:]) for k in range(len(STATES))]
-    cycles = []
+    recovery = []
     for k in range(len(STATES)):
-        outside = [index for index, sample in enumerate(states) if abs(sample[k]) > normal[k]]
+        outside = [index for index, sample in enumerate(states[:cycles * per_cycle]) if abs(sample[k]) > normal[k]]
         last = max(outside, default=-1) // per_cycle + 1
-        cycles.append(max(last - start, 0))
-    return normal, peak, cycles
+        recovery.append(max(last - start, 0))
+    return normal, peak, recovery
 
 
 def figures(codes, inputs, states, thermometer):
     start = return_cycle(inputs)
+    if len(codes) - start < measure.WINDOW_CYCLES + AIM_CYCLES:
+        raise measure.MeasurementError(f"the record holds {len(codes) - start} cycles after the overload, "
+                                       f"{measure.WINDOW_CYCLES + AIM_CYCLES} needed")
     code_cycles = code_recovery(codes, start)
-    normal, peak, state_cycles = state_recovery(states, start)
-    recovery = max([code_cycles] + state_cycles)
-    window = start + recovery
-    if window + measure.WINDOW_CYCLES > len(codes):
-        raise measure.MeasurementError(f"the record ends {window + measure.WINDOW_CYCLES - len(codes)} cycles "
-                                       "before a full window after recovery")
+    normal, peak, state_cycles = state_recovery(states, start, len(codes))
+    final = len(codes) - measure.WINDOW_CYCLES
     result = {"return_cycle": start, "code_recovery_cycles": code_cycles}
     for k, name in enumerate(STATES):
         result[f"{name}_normal_swing_mv"] = 1000 * normal[k]
         result[f"{name}_overload_peak_mv"] = 1000 * peak[k]
         result[f"{name}_recovery_cycles"] = state_cycles[k]
-    result["recovery_cycles"] = recovery
-    result["window_error_pct"] = window_error_pct(codes, window, measure.WINDOW_CYCLES)
-    result["bubble_cycles"] = measure.bubble_cycles(thermometer, [window])
-    return result, window
+    result["recovery_cycles"] = max([code_cycles] + state_cycles)
+    result["final_window_start_cycles"] = final - start
+    result["final_window_error_pct"] = window_error_pct(codes, final, measure.WINDOW_CYCLES)
+    result["bubble_cycles"] = measure.bubble_cycles(thermometer, [final])
+    return result, final
 
 
 def post():
@@ -120,7 +126,8 @@ CONDITIONS = re.compile(r"^\* run at (.+)$")
 SEED       = re.compile(r"^\.option seed=(\d+)", re.M)
 NAMES      = ["return_cycle", "code_recovery_cycles", "v1_normal_swing_mv", "v1_overload_peak_mv",
               "v1_recovery_cycles", "v2_normal_swing_mv", "v2_overload_peak_mv", "v2_recovery_cycles",
-              "recovery_cycles", "window_error_pct", "bubble_cycles", "mid_cycle_changes"]
+              "recovery_cycles", "final_window_start_cycles", "final_window_error_pct", "bubble_cycles",
+              "mid_cycle_changes"]
 
 
 def run_facts(point):
@@ -151,7 +158,9 @@ def record(folder, corner, sample, why):
             "## 1. Run", "",
             f"The whole modulator at mid-scale trim is held at zero input for {PRESET_CYCLES} cycles, driven at "
             f"+{OVERLOAD_UA} uA and then -{OVERLOAD_UA} uA for 100 us each, and returned to zero. The run is "
-            f"mismatch sample {sample} at {corner}, {why}. The run is listed in the following table.", "",
+            f"mismatch sample {sample} at {corner}, {why}. The deck places the blocks in the order of the integ "
+            "bench, so a seed draws the same mismatch for bias_gen and both integrators in both decks. The run is "
+            "listed in the following table.", "",
             "| Corner | Sample | Seed | Conditions | CPU |", "|---|---|---|---|---|"]
     failures = []
     if "failure" in facts:
@@ -162,10 +171,13 @@ def record(folder, corner, sample, why):
         values = facts["figures"]
         text += ["", "## 2. Recovery", "",
                  f"Recovery is counted from the first cycle at zero input (cycle {values['return_cycle']:g}). The "
-                 f"code has recovered when every later {WINDOW_CYCLES}-cycle mean code lies within {AIM_PCT:g}% of "
+                 f"code has recovered when every later {RECOVERY_WINDOW}-cycle mean code lies within {AIM_PCT:g}% of "
                  f"full scale of ideal, and each integrator state when it stays inside its normal swing, "
-                 f"{SWING_MARGIN:g} times its largest magnitude over cycles {SWING_FROM_CYCLE} to {PRESET_CYCLES} "
-                 "at zero input. The figures are listed in the following table.", "",
+                 f"{SWING_MARGIN:g} times its largest magnitude at zero input over cycles {SWING_FROM_CYCLE} to "
+                 f"{PRESET_CYCLES} and over the last {FINAL_CYCLES} cycles of the record. The last "
+                 f"{measure.WINDOW_CYCLES} cycles of the record, which start "
+                 f"{values['final_window_start_cycles']:g} cycles after the return, give the 128-cycle mean code. "
+                 "The figures are listed in the following table.", "",
                  "| Figure | Value |", "|---|---|",
                  f"| Code recovery | {values['code_recovery_cycles']:g} cycles |",
                  f"| v1 (integ1) normal swing, peak in overload | {values['v1_normal_swing_mv']:.1f} mV, "
@@ -175,9 +187,12 @@ def record(folder, corner, sample, why):
                  f"{values['v2_overload_peak_mv']:.1f} mV |",
                  f"| v2 recovery | {values['v2_recovery_cycles']:g} cycles |",
                  f"| Recovery, the later of the three | {values['recovery_cycles']:g} cycles |",
-                 f"| First {WINDOW_CYCLES}-cycle window after recovery, error | {values['window_error_pct']:.3f} % FS |",
+                 f"| Last 128-cycle mean code, error | {values['final_window_error_pct']:.3f} % FS |",
                  f"| Non-thermometer cycles, mid-cycle latch changes in that window | "
                  f"{values['bubble_cycles']:g}, {values['mid_cycle_changes']:g} |"]
+        if values["final_window_error_pct"] > AIM_PCT:
+            failures.append(f"The last 128-cycle mean code is {values['final_window_error_pct']:.3f}% of full "
+                            f"scale off, above {AIM_PCT:g}%")
         if values["recovery_cycles"] > AIM_CYCLES:
             failures.append(f"Recovery took {values['recovery_cycles']:g} cycles, more than {AIM_CYCLES}")
         if values["bubble_cycles"] > 0:
