@@ -24,6 +24,7 @@ JUJAC power-up calibration, unit currents before and after trim
 .param before_start = {1*period}
 .param release      = {(1+7*dwell+0.25)*period}
 .param after_start  = {(search+recover+2+7*dwell)*period}
+.param array_release = {(1+7*dwell+search+0.5)*period}
 .csparam after_cycle = {search+recover+2+7*dwell}
 .csparam dwell_cycles = {dwell}
 
@@ -127,14 +128,13 @@ ccmp       cmp      0      5f    $ wire
 * ------------------------------------------------------------------------------
 .include benches/trim_search.sp
 
-* Hold the array's cal high from the operating point, where the logic's lines
-* are still low, so the ntrim boost is settled before the first reading. The
-* logic's cal takes over within the first cycle and falls at done.
-.model array_cal_or d_or(rise_delay=1n fall_delay=1n)
-vcal_hold  cal_hold 0      pwl(0 {vdd} 1u {vdd} {1u+edge} 0)
-acal_hold  [cal_hold] [d_cal_hold] input_bridge
-acal_or    [d_cal d_cal_hold] d_array_cal array_cal_or
-x_array_cal vdd 0 d_array_cal array_cal control_line
+* Drive the array's cal as the logic's, but high from the operating point,
+* where the logic's lines are still low, so the ntrim boost has settled before
+* the first reading. It falls at done's falling clock edge. A digital OR of the
+* two lines did the same and cost 60% more CPU time.
+vcal_array array_cal_src 0 pwl(0 {vdd} {array_release} {vdd} {array_release+edge} 0)
+rcal_array array_cal_src array_cal_in 1k
+xcal_array vdd 0 array_cal_in array_cal control_buffer
 
 * ------------------------------------------------------------------------------
 * Run and figures
