@@ -12,14 +12,15 @@ JUJAC power-up calibration, unit currents before and after trim
 * logic's lines are low at the operating point and take their reset levels
 * just after it, which moves ntrim by 0.5 mV and the readings before trim by
 * under 0.01%.
-* Read after done only once ntrim has recovered from parking the held gate at
-* pb, which kicks it with a time constant of about 9 cycles.
+* Start the readings three cycles after done. Parking the copier leaves pb and
+* ntrim alone, and a cell steered through done lies within 0.005% of its final
+* current from the second cycle after it at ss_cold.
 .param period       = 1953.125n
 .param edge         = 5n
 * search counts the cycles from release to done: three to start, ten more of
 * the first store and 35 decisions of ten
 .param search       = 363
-.param recover      = 20
+.param recover      = 2
 .param dwell        = 3
 .param before_start = {1*period}
 .param release      = {(1+7*dwell+0.25)*period}
@@ -134,7 +135,7 @@ ccmp       cmp      0      5f    $ wire
 .options klu
 
 .control
-save i(voutp) v(rst_n) v(done) v(xunits.ntrim) v(pb) v(cal_bus)
+save i(voutp) v(rst_n) v(done) v(xunits.ntrim) v(pb) v(cal_bus) v(xcopier.park)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34)
 
 let period = 1953.125n
@@ -148,10 +149,10 @@ let supply = v(rst_n)[last]
 let half   = supply / 2
 let failed = 0
 
-* Operating point: the trim bias, pb, and the parked bus at pb
+* Operating point: the trim bias, pb, and the bus parked on the copier's park
 let ntrim_op = v(xunits.ntrim)[0]
 let pb_op    = v(pb)[0]
-let park_op  = v(cal_bus)[0] - v(pb)[0]
+let park_op  = v(cal_bus)[0] - v(xcopier.park)[0]
 echo "ntrim_op_v = $&ntrim_op"
 echo "pb_op_v = $&pb_op"
 let op_right = (ntrim_op gt 0.2) * (ntrim_op lt 0.8) * (pb_op gt supply - 1.3) * (pb_op lt supply - 0.5) * (abs(park_op) lt 0.01)
