@@ -62,6 +62,11 @@ xcore      vdd 0 iref inp inn clk cal en store sense cmp
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(cal) v(done) v(inp) v(inn) v(xcore.a2p) v(xcore.a2n)
 
+* Keep trtol at its default of 7, as in the dc bench. Any XSPICE device makes
+* ngspice drop it to 1 for the whole circuit, which took a third more
+* timepoints at every clock edge and left the cal bench's trim codes unchanged.
+set xtrtol=7
+
 * Bound the step at 50 ns. Unbounded, trap grows it to the print step and the
 * flash latches codes that are not thermometer codes; at 100 ns its ringing
 * still flipped latches between clock edges in 1 to 4 of 760 dc cycles at tt.
