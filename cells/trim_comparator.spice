@@ -47,9 +47,9 @@ xstore_dummy     held store_bar held vss        sky130_fd_pr__nfet_01v8      w=0
 * Copy the copier and its degeneration at a quarter of the width and four times
 * the degeneration length, so at Iu/4 every device runs at the copier's current
 * density and park sits at the held gate's working level over the corners:
-* 6, 31 and -5 mV from it at tt, ss_cold and ff_hot, and 17 to 84 mV above it
-* in eight mismatch samples at ss_cold, where pb lay 0.39 V above. The feed and
-* the replica draw about 0.2 uA from vdd in conversion.
+* 6, 31 and -5 mV from it at tt, ss_cold and ff_hot, and -17 to 56 mV in eight
+* mismatch samples at ss_cold, where pb lay 0.39 V above. The feed and the
+* replica draw about 0.2 uA from vdd in conversion.
 xpark_feed       park_mirror pb vdd vdd         sky130_fd_pr__pfet_01v8_lvt  w=2.15  l=20    ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ about 105 nA, L 20 for small Vsd pull at 1.2 V
 xpark_mirror     park_mirror park_mirror vss vss sky130_fd_pr__nfet_01v8     w=2     l=16    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long and large for matching
 xpark_sink       park park_mirror vss vss       sky130_fd_pr__nfet_01v8      w=2     l=16    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the mirror input

@@ -77,8 +77,8 @@ module trim_sar #(
       bit_pos_next    = 3'(BITS - 1);
     end else if (active && prime != '0) begin
       // Hold the first store longer: it starts from the copier's park, up to
-      // 0.09 V away at ss_cold, and the copier's 2.9 us time constant there
-      // would leave up to 0.2% after six cycles
+      // 0.06 V away at ss_cold, and the copier's 2.9 us time constant there
+      // would leave about 0.1% after six cycles
       prime_next = prime - 5'd1;
     end else if (active) begin
       if (phase == 4'(LAST_PHASE)) begin
