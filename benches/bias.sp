@@ -26,16 +26,13 @@ xbias      vdd 0 iref nb nbc pb pbc iu_feed  bias_gen
 * Modulator loads
 * ------------------------------------------------------------------------------
 * Gate areas of the blocks on each bias net, as MOS capacitors of the same kind:
-* nb 141 um2 (detectors), nbc 16.6 um2 (integ2, d2s), pb 205 um2 (integ2, d2s,
-* references, copier stages), pbc 78 um2 (integ1, integ2, d2s, references)
+* nb 141 um2 (detectors), nbc 16.6 um2 (integ2, d2s), pb 248 um2 (integ2, d2s,
+* references, copier stages and park feed), pbc 78 um2 (integ1, integ2, d2s,
+* references)
 xload_nb        0  nb   0   0    sky130_fd_pr__nfet_01v8      w=8.82  l=16   ad=2.558  as=2.558  pd=18.22  ps=18.22  $ detector loads and starves
 xload_nbc       0  nbc  0   0    sky130_fd_pr__nfet_01v8      w=16.58 l=1    ad=4.808  as=4.808  pd=33.74  ps=33.74  $ NMOS cascodes
-xload_pb        vdd pb  vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=51.2  l=4    ad=14.85  as=14.85  pd=102.98 ps=102.98 $ PMOS mirrors
+xload_pb        vdd pb  vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=62    l=4    ad=17.98  as=17.98  pd=124.58 ps=124.58 $ PMOS mirrors
 xload_pbc       vdd pbc vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=78.36 l=1    ad=22.72  as=22.72  pd=157.3  ps=157.3  $ PMOS cascodes
-
-* The copier parks its 1 pF stored gate at pb while en is low
-xpark_held      held 0  pb  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ copier's park switch
-xhold           held vdd  sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                                        $ copier's stored gate
 
 * ------------------------------------------------------------------------------
 * Unit array

@@ -150,6 +150,10 @@ save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(t
 let period = 1953.125n
 let stop   = (after_cycle + 7*dwell_cycles) * period
 
+* Keep trtol at its default of 7, which the trim search's XSPICE devices would
+* drop to 1 (a quarter less CPU time, the same codes at ss_cold sample 7)
+set xtrtol=7
+
 * bound the step, or trap lets it grow between the control edges
 tran 100n $&stop 0 100n
 
