@@ -581,3 +581,139 @@ from the signoff sim run or probe they name.
        given. The README names DATASHEET_RUN, RUN_NAME and DOC_DIR as the
        Makefile reads them.
      - tests/test_datasheet.py.
+
+6. Review of the power-up, the integrators and the sign-off time
+----------------------------------------------------------------
+
+The review of the model issue's commit 6150514 found a power-up that held
+reset 400 us for one slow bias node, a copier parked on the whole chip's PMOS
+bias, integrators whose cancellation mismatch could overshoot, and a sign-off
+at twice its aim. The cases, their fixes and the run that covers each are
+listed in the following table. Figures marked CI come from the CI run named
+in the README, the others from the signoff sim run or probe deck they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 6.1
+     - ntrim, the gate of every trim unit, was fed 100 nA through a diode of
+       twenty trim units and settled with a time constant near 50 us, so
+       reset was held 400 us and 205 of the start-up bench's cycles waited
+       for it.
+     - High
+     - A power-up boost in the unit array while cal is high. The trim
+       diode's drain leaves ntrim and drives an NMOS follower onto it
+       against a 5 uA sink, with a dominant pole of 2.7 pF at the drain, so
+       the loop makes the diode itself carry the feed. Reset is released
+       31.5 us after the supply ramp and the start-up bench stops at
+       1040 us instead of 1400 us.
+     - Bias bench, rows ntrim_settle and ntrim_release (schematic bias_gen
+       with the extracted array, signoff sim): ntrim within 1.09, 0.45 and
+       1.36 mV of its operating point 30 us after a 1 us ramp at tt,
+       ss_cold and ff_hot (limit 2 mV). Start-up bench at every corner
+       (CI).
+   * - 6.2
+     - The first boost left ntrim 3.5 mV below its operating point, since
+       the diode's drain sat a follower's Vgs (0.75 V) higher while boosting
+       than in conversion.
+     - Medium
+     - A diode-connected device of the follower's density drops the drain
+       by the same Vgs while boosting, and a switch shorts it in
+       conversion. The boost now holds ntrim 0.46 to 0.49 mV low, which is
+       the feed's own output conductance.
+     - Operating points with the boost on and off (schematic, probe decks):
+       -3.54 mV before, -0.40 mV after at tt. Bias bench, ntrim_held_mv.
+   * - 6.3
+     - Let go at the start of the search, the boost left ntrim to sag 2 to
+       4 mV over the next 40 us, as the series trim stacks drew charge for
+       hundreds of microseconds after the supply ramp.
+     - Medium
+     - The boost is held through the search and lets go at done, when cal
+       falls.
+     - Probe decks at tt and ss_cold (schematic): a sag of 4.2 mV after a
+       release at 40 us, 2.2 mV at 140 us. Bias bench, release 700 us after
+       the ramp (row ntrim_release).
+   * - 6.4
+     - With the pole tied to vdd, the drain started at the rail, ntrim
+       overshot to 0.55 V, the drain was pulled to ground and took up to
+       40 us to recover, 20 mV off at 30 us after a 1 us ramp at ss_cold.
+     - Medium
+     - The pole is split between vdd (1.8 pF) and vss (0.9 pF), so the ramp
+       carries the drain to two thirds of the rail, near its working level.
+     - Bias bench (schematic array): 8.09 mV before, 0.37 mV after at
+       ss_cold, 30 us after the ramp.
+   * - 6.5
+     - Closing the diode at release poured the drain's charge into ntrim,
+       1.4 to 1.7 mV on the extracted array, four times the schematic's.
+     - Low
+     - A 25 fF capacitor from ntrim to boost takes back 45 fC as boost
+       falls.
+     - Bias bench, row ntrim_release (extracted array): 1.14, 1.30 and
+       0.72 mV at tt, ss_cold and ff_hot, of which 0.46 to 0.49 mV is the
+       held offset of case 6.2.
+   * - 6.6
+     - The copier parked its held gate and the cal bus on pb, the chip's
+       PMOS bias. Parking at done poured 0.4 pC into pb (161 mV peak), the
+       unit current rose 27% for a cycle and ntrim moved 1.57 mV.
+     - High
+     - The copier parks on a node of its own, a quarter-scale replica of
+       the copier and its degeneration fed 105 nA from pb (0.39 uW).
+     - Probe decks at ss_cold (extracted array): pb 161 mV before, 4.8 mV
+       after, the cell's current within 0.005% of its final level from the
+       second cycle after done. The cal bench now reads three cycles after
+       done, not twenty. Cal and copier benches (CI).
+   * - 6.7
+     - A stray sel while en was low sank a cell's current from the park,
+       which pulled pb 40 to 50 mV and the array's feed up 42%.
+     - Medium
+     - Each unit cell gates its sel with en (a NAND and an inverter), so no
+       select acts outside the search.
+     - LVS of the drawn array (unit_array configuration, CI). Copier bench,
+       whose reference select rises before en.
+   * - 6.8
+     - A cycle of the start-up bench took more timepoints in reset and
+       calibration than the dc bench's in conversion.
+     - Low
+     - The cause is the trim search's XSPICE devices, which make ngspice
+       lower trtol from 7 to 1 for the whole circuit. Reset and
+       calibration do not add points themselves. The start-up and cal
+       benches set xtrtol to 7, as the dc bench runs.
+     - Probe copies of the start-up deck at tt: 204 timepoints a cycle in
+       reset and 214 in calibration at trtol 1, 150 and 154 at 7, and the
+       bridges replaced by fixed levels gave 150 at 7 and 204 at 1. Cal
+       bench at ss_cold sample 7: 389 against 535 s of CPU, the same codes.
+   * - 6.9
+     - Mismatch put integ2's leak pole at -840 Hz (tt sample 3) and -674 Hz
+       (ff_hot), integ1's at -50 Hz (ss_cold sample 7), and integ2's up to
+       1430 Hz, since the cancellation was nominally exact.
+     - High
+     - Each cross-coupled device is drawn longer than its diode on a common
+       unit, 57/56 in integ1 and 81/80 in integ2, so the cancellation is
+       short by design, with larger devices and cascodes for matching and
+       the MIM capacitors reduced by the added gate capacitance. Counting
+       parallel fingers could not set so small a shortfall.
+     - Row integrator_mismatch, eight samples at each corner (schematic):
+       510.7 to 1130.3 Hz, nominal 717 to 920 Hz. Model at tt: SNDR 77.1
+       to 81.8 dB over three samples.
+   * - 6.10
+     - No bench drove the modulator beyond full scale and back.
+     - Medium
+     - benches/overload.sp drives +3.5 uA and then -3.5 uA for 100 us each
+       and returns to zero, run by make overload at the sample with the
+       highest pole.
+     - doc/overload.md, generated by make overload.
+   * - 6.11
+     - The model accepted a fitted leak pole of either sign up to a quarter
+       of the clock.
+     - Medium
+     - The model and the model bench refuse a pole outside 0 to 1600 Hz.
+       The model bench's fit agrees with the integ bench on the same
+       devices.
+     - tests/test_model.py with parameter files at -354 and 1700 Hz. Model
+       bench at tt: 1035.1 and 1130.3 Hz in sample 1, as in the integ bench.

@@ -121,6 +121,7 @@ The targets are listed in the following table.
 |---|---|
 | `make sim CORNER=tt` | Whole modulator at tt, ss or ff: the mean code and its error at each DC level and each window of the slow ramp, printed after the run |
 | `make hold` | The whole modulator holding six levels for three 128-cycle windows each, at tt, ss_cold and ff_hot side by side, then the generated record doc/hold.md (about an hour of CPU a corner, outside CI) |
+| `make overload` | The whole modulator driven to +3.5 uA and -3.5 uA for 100 us each and back to zero, at the mismatch sample `OVERLOAD_SAMPLE` of `OVERLOAD_CORNER` (tt sample 1 by default, the highest leak pole), then the generated record doc/overload.md (outside CI) |
 | `make cal CORNER=ss SEED=3` | Power-up calibration of two mismatch samples drawn from seed 3 (`SEED` is a positive integer, checked before any build), outputs held at 1 V: every unit current of each sample before and after trim, in nA |
 | `make layout` | Draws the unit array in Magic, then signs it off: DRC in KLayout and Magic, netgen LVS, extraction and the extracted trim-step bench |
 | `make model CORNER=ff` | Block runs of the corner's three mismatch samples, the model's fit, its trim search and spectra: SNDR, SFDR and worst-pattern SNDR of each sample |
@@ -138,4 +139,4 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, net
 
 ## 5. Documents
 
-The datasheet is `doc/datasheet.md`, generated from the CI run's figures. The design review and its fixes are in `doc/design_review.rst`, each design failure met, with its cause and fix, is in `doc/failures.md`, and the crossing-corner runs are in `doc/crossings.md`.
+The datasheet is `doc/datasheet.md`, generated from the CI run's figures. The design review and its fixes are in `doc/design_review.rst`, each design failure met, with its cause and fix, is in `doc/failures.md`, and the crossing-corner runs are in `doc/crossings.md`, and the overload recovery in `doc/overload.md`.

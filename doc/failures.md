@@ -63,6 +63,14 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Mean code 1.05% of full scale off at ff_hot, the +1.5 uA window reading 5.359 against 5.286 (dc bench on the extracted array, signoff sim) | In the loop the unit current is 0.5%, 1.4% and 2.4% below its static value at tt, ss_cold and ff_hot, so the loop's gain was high at the slow and fast corners. Runs that differed only numerically (schematic, 100 ns bound) read the same window 5.313 to 5.328, so about 3 codes in 128 of the miss were the window's own spread | The array diode fingers narrowed from 4.795 to 4.73 um, which raises the static current at code 16 to 424.0, 421.0 and 427.7 nA at tt, ss_cold and ff_hot (trim-step bench, extracted array). The dc bench then read 0.29%, 0.06% and 0.94% (signoff sim, extracted array) |
 | Array diode set for a reading that the flash made (4.73 um, 423.85 nA at code 16 at tt) | The high +1.5 uA window at ff_hot that the narrower diode answered came from flash latches flipping at the falling clock edge (section 2), not from a loss in the unit cells | The diode fingers are 4.77 um, the generator's 0.01 um grid point nearest 420 nA: 419.93, 416.96 and 423.65 nA at code 16 at tt, ss_cold and ff_hot, trim steps 0.113% to 0.165% of Iu (trim-step bench, extracted array, signoff sim). 4.73 um read 423.85 nA and 4.78 um 418.96 nA at tt |
 | Headroom of the cell at the loop's output level, checked | The loop holds the array's outputs at 1.055 V at tt, 1.28 V at ff_hot and 0.85 V at ss_cold (integ1 operating point with bias_gen and the dc bench's photodiode common mode), where the cal and trim-step benches hold 1.0 V | None needed. At code 16 each cell of the extracted array sinks within 0.011 nA (0.003% of Iu) of its 1.0 V current at the loop's level at every corner, and within 0.017 nA from 0.8 to 1.5 V. The upper device of the main pair keeps 218 mV above Vdsat and the cascode 277 mV. The lower device of the series pair is linear by construction, and the steering switch is a linear switch below about 1.0 V and a saturated follower above (DC deck of the extracted array, signoff sim at the three corners) |
+| Reset held 400 us after the supply ramp for ntrim | ntrim, the gate of 156 trim units, was fed 100 nA through a diode of twenty of them, a time constant near 50 us | Power-up boost while cal is high: the diode's drain drives an NMOS follower onto ntrim against a 5 uA sink, so the diode itself carries the feed; reset released 31.5 us after the ramp (bias bench rows ntrim_settle and ntrim_release) |
+| The boost held ntrim 3.5 mV below its operating point at every corner (operating points with the boost on and off, schematic) | The diode's drain sat a follower's Vgs, 0.75 V, higher while boosting, and its current rises about 9% a volt of drain voltage | A diode-connected device at the follower's density drops the drain by the same Vgs while boosting, shorted in conversion; 0.40 mV low at tt after |
+| ntrim sagged 2 to 4 mV over 40 us when the boost let go at the start of the search (probe decks at tt and ss_cold, schematic) | After the supply ramp the series trim stacks draw charge from ntrim for hundreds of microseconds, which the follower supplies and the 100 nA feed cannot | The boost holds through the search and lets go at done |
+| ntrim 8 to 20 mV off 30 us after a 1 us ramp at ss_cold (bias bench, schematic and extracted array) | The pole tied to vdd carried the drain to the rail with the ramp, ntrim overshot to 0.55 V, the drain was pulled to ground and recovered on the 100 nA feed into 2.6 pF | Pole split between vdd and vss, so the ramp leaves the drain at two thirds of the rail; 0.45 mV at ss_cold on the extracted array |
+| ntrim rose 1.4 to 1.7 mV when the boost let go, on the extracted array against 0.4 mV on the schematic (bias bench) | Closing the diode poured the drain's charge, 43 fC on 57 fF of extracted wiring, into ntrim, whose effective capacitance in weak inversion is about 30 pF, not the 150 pF of its gate area | 25 fF from ntrim to boost takes back the charge as boost falls; largest step 1.14, 1.30 and 0.72 mV from the operating point at tt, ss_cold and ff_hot, the held offset included |
+| Parking the copier at done moved pb 161 mV and the unit current 27% for a cycle, and ntrim 1.57 mV (probe at ss_cold, extracted array) | The held gate and the bus parked on pb, the chip's PMOS bias, and gave it their 0.4 pC | Park on a quarter-scale replica of the copier fed 105 nA from pb; pb moves 4.8 mV, the cell is within 0.005% from the second cycle, and the cal bench reads three cycles after done |
+| A stray sel while en was low pulled pb 40 to 50 mV and the array's feed up 42% (operating points, schematic) | A selected cell sank its current from the parked bus | Each unit cell gates sel with en |
+| The copier bench's store settling went from 0.050% to 0.080% at ss_cold with the new park | The bench raises the reference's sel at t=0 and en at 1 us, and the stray current pulled the park to ground, so the first store started 0.71 V away | The unit cell's sel gate keeps the cell off until en rises |
 
 ## 5. Benches
 
@@ -80,6 +88,9 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | make sim, make cal and make model printed only the worst figure or a range, and SEED=abc was refused only after the build | The targets showed signoff's summary line alone, and only signoff read the seed | The targets print each level, each ramp window, each unit current before and after trim and each sample's SNDR and SFDR by name, and fail on a missing figure. SEED is checked as a positive integer when the Makefile is read |
 | make -n cal ran the cal bench | make runs a recipe line that names $(MAKE) even under -n | The figures are printed inline, with no $(MAKE) in the recipe |
 | Codes read half a period after the rising edge hid latch changes between edges | The whole-modulator decks sampled the latch outputs every 244.140625 ns and took the fifth sample of each cycle, just before the falling edge, where the flips of section 2 reach q. In the dc bench at tt, 4 window cycles read differently at the end of the cycle (signoff sim, latch before the mend) | Each deck writes the latch outputs at their own timepoints, and each code is read 2 ns before the next rising edge, as a register clocked by that edge would read it. The dc, ramp and start-up benches count the changes in their windows outside the first fifth of a period after a rising edge, held to 0 by rows of the project's own |
+| The start-up bench took a third more timepoints a cycle than the dc bench | Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, and the trim search is co-simulated | The start-up and cal benches set xtrtol to 7, as the dc bench runs; 150 against 204 timepoints a cycle in reset, and 389 against 535 s of CPU for the cal bench at ss_cold sample 7 with the same codes |
+| The cal bench took 678 s of CPU at tt against 430 s | A digital OR of the logic's cal and a start pulse, which held the array's cal high from the operating point, slowed the whole transient | A line of the bench's own, high from the operating point and falling at done's clock edge |
+| Probe decks drew a mismatch unlike signoff's and ran on several threads, and two were ended by the kernel for memory | They ran without the project's ngspice settings, and each whole-modulator copy held 1.1 GB | Probes read the settings that signoff writes, one thread each |
 
 ## 6. Unit array layout
 
@@ -112,13 +123,21 @@ Each failure met during design is kept here with its cause and its fix, newest l
 
 ## 8. Open failures
 
-These are still open and stand in signoff/pending, except the hand-over kick and the layout couplings, which no row reads and which are kept here only.
+These are still open and stand in signoff/pending, except the layout couplings and the store settling, which no row reads and which are kept here only.
 
 | Failure | What is known | Next step |
 |---|---|---|
 | CI over its budget of 150 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone of commit 1876dcc took 381 core-minutes of ngspice CPU (390 for every process) and 61 minutes on eight cores, against 335 and 58 in the run before: start-up 7658 s, dc 5043 s, cal 4245 s, agree 2239 s, ramp 985 s, power 780 s, model 549 s and latch 349 s. The clock edges' timepoints (section 2) and the dc bench's 25 ns bound raised the loop benches. Attempts before: saving only the vectors each measurement reads; KLU in the transient decks; device bypass and a looser reltol (dropped, section 5); the cal bench from the operating point with a sine clock for the logic; a 100 ns bound with trap damped (dropped, section 7). The slowest start-up run alone took 2638 s | Make ntrim settle within tens of microseconds after power-up, so the reset hold and the start-up bench lose about 200 cycles, and find why a cycle in reset takes 97 timepoints |
 | Trim steps at the major carries of 0.007% of Iu at tt, 0.014% at ss_cold and below zero at ff_hot | The series trim stacks carry more than 1/N of a unit, so the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 against 1, 2, 4, 8 and 16, and the trim range at tt is 3.95% against 4.65%. The trim residual still meets its row (worst 0.115%, section 4), and the array's trim-step row, which takes each bit's step as one LSB, reads 0.11% to 0.17% | Size the stacks so that each bit carries its binary share, then redraw the array |
-| Hand-over kick on pb | Parking the held gate at done pours about 0.4 pC into pb, so the unit current rises by half for a cycle and ntrim recovers over about 9 cycles, at the start of conversion. The first window after calibration still reads within 0.11% of full scale at every corner | Park the held gate through a resistor, or from a node of its own |
 | Couplings in the drawn array | Each cell's q track runs beside the ncas track and couples 18.2 fF to it, 132.7 fF of switching nodes against 458 fF of wiring on ncas. Toggling cell 0 every cycle at tt kicks ncas by +53 and -45 mV at its edges, which moves each other cell's charge by 0.24% of Iu times the period in the sign of the edge, and cell 0's own by +1.14% in the cycle it joins outp and -1.30% in the cycle it joins outn (ff_hot +1.22% and -1.37%). Over a pair of cycles the charge is kept within 0.01%, so this is a charge moved by every change and not a gain error. With the q to ncas capacitors moved to vss the neighbours move 0.04% and cell 0 about 0.95%, which fits the 4.4 fF from its q_bar to its own trim4 node. Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells (transient deck of the extracted array at tt and ff_hot with cell 0 toggling, outputs at 1.05 V, signoff sim). Whether this activity-dependent charge moves the mean codes has not been tested | Route q away from ncas or shield it, decouple ncas, and even out the trim wiring |
 | Store settling of 0.048% at ss_cold on the extracted array | The copier bench's store from a bus left 0.41 V away settles to 0.017% on the schematic but 0.048% with the extracted bus's 100 fF, against the 0.03% that review case 2.2 allows. The trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
 | Latch outputs that move between clock edges, one or two in a record | A latch's state moves inside one long solver step with its slave shut. In a probe of the dc deck at tt at the 50 ns bound, one step held latch 1's new data in its master and its shut slave at 0.91 V together, and trap then kept the slave there for 260 ns, so the cycle read undecided. Other cases move one latch, or three at once, 0.2 to 0.9 of the period after an edge. At a 25 ns bound the dc bench kept 1 at tt and 1 at ff_hot; trtol 3 kept 4 at tt, gear 2 at tt, and itl4 4 changed nothing (scratch copies of the dc deck, signoff sim, schematic with the extracted array). The start-up bench keeps 1 at tt, and the hold record 1 at ss_cold and 6 at ff_hot (doc/hold.md) | Find a bound or timepoints that resolve a latch's decision without doubling the CPU; the rows dc_mid_cycle and startup_mid_cycle stand in signoff/pending |
+
+## 9. Loop filter
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Right half-plane leak poles under mismatch, integ2 down to -840 Hz (tt sample 3), -674 Hz (ff_hot) and -600 Hz (ss_cold), integ1 down to -50 Hz (ss_cold sample 7), and integ2 up to 1430 Hz (integ bench, eight samples a corner, schematic) | The diode and cross-coupled devices cancelled to about 0.1%, while the kit's mismatch moved their balance by 1.1% in integ2 (4 um2 devices, 0.5/1 cascodes) and 0.3% in integ1 | Each cross device drawn 81/80 (integ2) or 57/56 (integ1) as long as its diode on a common unit, devices and cascodes enlarged, the MIM reduced by the added gate capacitance; 510.7 to 1130.3 Hz at every corner and sample |
+| Counting parallel fingers could not set the shortfall | 15 of 16 fingers would put integ2's pole near 3.9 kHz, and 1/80 at W/L 1/16 needs fingers about 430 um long | Length ratio on a common unit |
+| Series stacks of identical segments gave the same deck integ1 poles of 496 Hz or 14236 Hz from run to run | The stacked nodes fell back to gmin stepping in the operating point, and integ2's output current moved from 0.99 to 1.57 uA | Single long devices of the same ratio |
+| The overload post failed on a correct record | The normal swing was taken from 32 cycles only, and a full 128-cycle window was asked for after recovery | Swing from before the overload and the last 64 cycles with a margin of 1.25, the last 128 cycles judged apart |
