@@ -81,7 +81,7 @@ xtrim_diode19   trim_drain ntrim vss vss            sky130_fd_pr__nfet_01v8     
 * ------------------------------------------------------------------------------
 * While cal is high the trim diode's drain leaves ntrim and drives a follower
 * onto it, so the loop makes the diode itself carry the feed, and ntrim is
-* within 1.4 mV of its level 30 us after the supply ramp instead of 390 us.
+* within 0.5 mV of its level 30 us after the supply ramp instead of 390 us.
 * Hold the boost through the search. After the supply ramp the series trim
 * stacks draw charge from ntrim for hundreds of microseconds, which the feed
 * alone would answer with a sag of 2 to 4 mV.
@@ -107,11 +107,13 @@ xfollow          follow_drain trim_sense ntrim vss sky130_fd_pr__nfet_01v8   w=2
 xsink            ntrim iu_feed sink_drain vss   sky130_fd_pr__nfet_01v8      w=2.4   l=1     ad=0.696 as=0.696 pd=5.38  ps=5.38  $ about 5 uA, its gm holds the 150 pF
 xsink_switch     sink_drain boost vss vss       sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off in conversion
 xpole_switch     trim_sense boost_bar pole vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off in conversion
-* Split the pole between vdd and vss, so the supply ramp carries the drain to
-* two thirds of the rail, near its working level. Tied to vdd alone it
-* started at the rail, ntrim overshot and the drain took 40 us to recover.
-xpole_top        pole vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ with the next, 2.7 pF for 60 degrees with the follower at 5 uA
-xpole_bottom     pole vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ a third of the pole, for two thirds of the rail
+* Split the pole so the supply ramp leaves the drain below its working level
+* at every corner (0.77 to 0.87 V against 0.98 to 1.19 V). Started above it,
+* ntrim overshoots, the diode empties the pole, the follower shuts and ntrim
+* falls to ground, then the pole climbs back on the 100 nA feed: 8.1 mV off
+* at 30 us at ff_hot with high passives. From below, the feed lifts it.
+xpole_top        pole vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ with the next, 2.7 pF for 60 degrees with the follower at 5 uA
+xpole_bottom     pole vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 0.46 of the rail on the pole after the ramp
 
 * Take back the charge that the drain's wiring gives ntrim when the diode
 * closes, 43 fC on the extracted array, as boost falls by the rail

@@ -614,10 +614,10 @@ in the README, the others from the signoff sim run or probe deck they name.
        31.5 us after the supply ramp and the start-up bench stops at
        1040 us instead of 1400 us.
      - Bias bench, rows ntrim_settle and ntrim_release (schematic bias_gen
-       with the extracted array, signoff sim): ntrim within 1.09, 0.45 and
-       1.36 mV of its operating point 30 us after a 1 us ramp at tt,
-       ss_cold and ff_hot (limit 2 mV). Start-up bench at every corner
-       (CI).
+       with the extracted array, signoff sim): ntrim within 0.49, 0.46 and
+       0.49 mV of its operating point 30 us after the ramp at tt, ss_cold
+       and ff_hot (limit 2 mV), after case 6.12. Start-up bench at every
+       corner (CI).
    * - 6.2
      - The first boost left ntrim 3.5 mV below its operating point, since
        the diode's drain sat a follower's Vgs (0.75 V) higher while boosting
@@ -717,3 +717,17 @@ in the README, the others from the signoff sim run or probe deck they name.
        devices.
      - tests/test_model.py with parameter files at -354 and 1700 Hz. Model
        bench at tt: 1035.1 and 1130.3 Hz in sample 1, as in the integ bench.
+   * - 6.12
+     - The crossing run of the bias bench at ff_hot with high passives read
+       ntrim 8.1 mV off 30 us after a 1 us ramp. The split pole rose with
+       the ramp above its working level at tt and ff_hot, ntrim overshot,
+       the follower shut and ntrim fell to ground, and the pole climbed back
+       on the 100 nA feed, which at ff_hot ended near 29 us.
+     - Medium
+     - The pole is split 25/27 um in place of 30/21 um, the same 2.7 pF, so
+       the ramp leaves it 0.1 to 0.4 V below its working level at every
+       corner and the feed lifts it without an overshoot.
+     - Probe decks of the 1 us ramp at six corners (extracted array): within
+       0.09 mV of the 60 us level at 30 us. Bias bench at tt, ss_cold and
+       ff_hot (signoff sim): 0.49, 0.46 and 0.49 mV. Crossing runs of the
+       bias bench, doc/crossings.md.

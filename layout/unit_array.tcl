@@ -112,8 +112,8 @@ device n_sink    nfet_01v8 {w 2.4   l 1    nf 1}
 device follower  nfet_01v8 {w 2     l 0.5  nf 13}
 
 foreach {name size} {
-    pole_top      30
-    pole_bottom   21
+    pole_top      25
+    pole_bottom   27
     release_trim  3.2
 } {
     load $name -silent
@@ -484,8 +484,8 @@ proc capacitor {name size x row top bottom} {
 
 # Release capacitor first, which keeps ntrim's track short
 set x [capacitor release_trim 3.2 [expr {$x + 4.15}] $row ntrim boost]
-set x [capacitor pole_top     30  [expr {$x + 2.0}]  $row pole  vdd]
-capacitor        pole_bottom  21  [expr {$x + 2.0}]  $row pole  vss
+set x [capacitor pole_top     25  [expr {$x + 2.0}]  $row pole  vdd]
+capacitor        pole_bottom  27  [expr {$x + 2.0}]  $row pole  vss
 
 # ------------------------------------------------------------------------------
 # Trunks, port wires and tracks

@@ -71,6 +71,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Parking the copier at done moved pb 161 mV and the unit current 27% for a cycle, and ntrim 1.57 mV (probe at ss_cold, extracted array) | The held gate and the bus parked on pb, the chip's PMOS bias, and gave it their 0.4 pC | Park on a quarter-scale replica of the copier fed 105 nA from pb; pb moves 4.8 mV, the cell is within 0.005% from the second cycle, and the cal bench reads three cycles after done |
 | A stray sel while en was low pulled pb 40 to 50 mV and the array's feed up 42% (operating points, schematic) | A selected cell sank its current from the parked bus | Each unit cell gates sel with en |
 | The copier bench's store settling went from 0.050% to 0.080% at ss_cold with the new park | The bench raises the reference's sel at t=0 and en at 1 us, and the stray current pulled the park to ground, so the first store started 0.71 V away | The unit cell's sel gate keeps the cell off until en rises |
+| ntrim 8.1 mV off its operating point 30 us after a 1 us ramp at ff_hot with high passives (crossing run of the bias bench, make crossings, schematic bias_gen with the extracted array), against 1.09 mV at tt and 1.36 mV at ff_hot | The split pole still rose with the ramp to 1.17 V at tt and 1.24 V at ff_hot, above its working level of 1.10 and 0.98 V. ntrim overshot to 0.53 to 0.57 V, the diode emptied the pole, the follower shut and the sink pulled ntrim to ground, and the pole then climbed back on the 100 nA feed, which ended near 29 us at ff_hot and after 30 us with 10% more capacitance (probe decks of the bias bench's 1 us ramp at six corners, extracted array) | The pole split 25/27 um in place of 30/21 um, the same 2.7 pF, so the ramp leaves it at 0.77 to 0.87 V, below its working level at every corner, and the feed lifts it without an overshoot. ntrim then lies within 0.09 mV of its 60 us level at 30 us at the six corners (probe decks), and the bias bench's row ntrim_settle reads 0.49, 0.46 and 0.49 mV from the operating point at tt, ss_cold and ff_hot, the held offset of the boost (signoff sim, schematic bias_gen with the extracted array) |
 
 ## 5. Benches
 
