@@ -313,8 +313,8 @@ clean: model-clean
 # Crossing corners
 # ------------------------------------------------------------------------------
 # Block benches once, outside CI, at the crossings of the specification's
-# ranges, then doc/crossings.md. Run with -j 2 at most. The two dc runs take 10
-# to 15 minutes each.
+# ranges, then doc/crossings.md. The block runs take about 85 minutes of CPU
+# in all, and each of the three dc runs 35 to 45 minutes, so run with -j 3.
 
 CROSSINGS_CONFIG := crossings/jujac_crossings.toml
 CROSSINGS_DIR    := $(BUILD)/crossings

@@ -731,3 +731,20 @@ in the README, the others from the signoff sim run or probe deck they name.
        0.09 mV of the 60 us level at 30 us. Bias bench at tt, ss_cold and
        ff_hot (signoff sim): 0.49, 0.46 and 0.49 mV. Crossing runs of the
        bias bench, doc/crossings.md.
+   * - 6.13
+     - The dc bench on this circuit read one cycle that was not a
+       thermometer code at tt, and one late latch change at tt and one at
+       ff_hot. A probe traced the
+       bubble to a shut slave that took the other state of its loop inside
+       one solver step, while its master took a new decision.
+     - Medium
+     - None kept. chgtol 1e-15, which let the error control see the
+       latch's nodes, removed that flip but left a latch output between
+       levels at the read in the dc and ramp benches and cost 45% to 55%
+       more CPU, so it was dropped. Rows dc_thermometer and dc_mid_cycle
+       stand in signoff/pending with these figures.
+     - 76 us probe of the dc deck at tt (schematic with the extracted
+       array). dc, ramp and start-up benches with chgtol 1e-15 and without
+       it (signoff sim, circuit of commit 1c0aaca): the start-up and ramp
+       benches read no bubble and no late change without it. CI.
+       doc/failures.md, section 2.

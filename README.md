@@ -128,7 +128,7 @@ The targets are listed in the following table.
 | `make agree CORNER=tt` | The whole modulator and the model fitted to the same corner at -1.5, 0 and +1.5 uA, and the difference of their mean codes |
 | `make flow` | The trim search through the kit's OpenROAD flow (sky130hd), timed at the slow and fast corners with a 5% derate |
 | `make datasheet` | `DOC_DIR`/datasheet.md (build/doc by default) from the spec/values.csv of the sign-off run in `DATASHEET_RUN` (build/signoff/jujac by default), refused unless the run holds every row of the specification. `RUN_NAME` is the phrase that names the run in the text, and `make plots` draws its pictures from the same folder into `DOC_DIR` |
-| `make crossings` | Each block's shortest bench at the crossing corners, the dc bench at ff, 1.7 V, 70 C and with its step bound halved, and the table doc/crossings.md (about an hour of CPU, run with -j 2) |
+| `make crossings` | Each block's shortest bench at the crossing corners, the dc bench at ff, 1.7 V, 70 C and with its step bound halved, and the table doc/crossings.md (about three and a half hours of CPU, run with -j 3) |
 | `make signoff` | The whole sign-off of the modulator, as CI runs it |
 
 CI runs `.ci/run`, which builds everything, runs `make test`, draws the array, runs `signoff run` on each configuration in `signoff/` and writes the datasheet and its plots from that run into build/doc. It ends by printing the sum of the CPU seconds that every ngspice run reports of itself, the CPU of every process it started, and its own wall time.

@@ -28,6 +28,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Flash outputs changed at the falling clock edge at ff_hot, so the code a register reads disagreed with the charge fed back (q5 high in 16% to 21% of cycles at +1.5 uA where the static currents need 25.4%, from the review of commit 6150514; in its charge audit of that hold on the schematic array every static cell sank 427.53 nA, the array balanced the 1500 nA input to 0.2%, nothing reached the dump or the bus, and cell 5 sank on its high side 25.5% of its current where its q, read at 0.6 of the period, was high in 21.9% of cycles; these audit figures are the review's and were not rerun) | Not a race in the circuit but the integration. At the falling edge the bench's 5 ns clock ramp crosses the flash buffer's threshold inside a solver step of about 1 ns. In a 250 us probe of the dc deck at +1.5 uA at ff_hot, the timepoint in that step held latch 5's master node at 0.52 V with both its pass gates shut and the clock buffer still high, and q5 took the new decision half a period early: 23 of 82 changes of q5 fell at 0.500 of the period. The mended latch below did the same (23 of 84). trtol of 1 left 1 of 62 with the old latch and 20 of 81 with the mended one at 1.6 to 2.7 times the CPU, Sparse in place of KLU flipped at the same edge, and gear or trap damped by xmu 0.4 flipped 59 (probes of the dc deck, schematic with the extracted array) | Every whole-modulator deck gives each 5 ns clock edge a timepoint every 0.5 ns from 1 to 4 ns of the ramp, on the same straight line. The probe then held no late change (19634 timepoints against 9722, 223 s of CPU against 186 s). A 1 ns edge also left none, but the decks keep the 5 ns edges that every bench is fed with |
 | The latch's master and slave open together for one inverter delay at each clock edge, and weak keepers (l=1) to lose that fight | Each latch made clkb and clkd from clk with two inverters of its own | The flash's clock_phases generator opens each phase only after the other's last line has fallen, read two inverters on, and the seven latches take its four lines. With no overlap the keepers are full strength and q leaves the slave loop through a minimum inverter, so q and qb move within 0.04 to 0.18 ns of each other against 0.85 ns before. The latch bench's rows hold at tt, ss_cold, ff_hot and ff 1.7 V 70 C (signoff sim, schematic) |
 | The race case did not fail on the latch it was written against | The case clocks the whole flash through its own buffer with seven latches loaded, and steps every detector input 300 ns after a rising edge from 700 to 1500 nA and back, so detectors 2 to 5 change their decision half a period before the falling edge both ways. On the old latch at ff_hot it held (race_hold 1, no late change, latest change at 0.0006 of the period, q and qb 0.85 ns apart, signoff sim of the latch bench at its 0.5 ns step bound, and a copy of its deck at the loop's 50 ns bound held too). Only ff_hot was run on the old latch | The case stays in the latch bench as the row latch_race, which the mended latch meets at the four corners. The flips it was meant to show are the integration's (the row above) |
+| A shut slave flipped inside one solver step, 21 ns before the rising edge at tt, and the cycle read as a bubble (q0 low under q1 high), with a second late change at 0.689 of the period (dc bench at tt, schematic with the extracted array, before the boost pole was resplit) | In a 76 us probe of the same deck, which repeated the record to that cycle, latch 0's master took a new decision at 0.983 of the period inside one 25 ns step (m1 from 0 to 1.79 V), and the next 21 ns step put its shut slave (ps low) in the other state, s1 from 1.8 V to 0.01 V and q0 with it. Both are solutions of the slave's static loop, and the error control, which reads charge against chgtol (10 fC by default, times trtol 7), cannot see a jump on a node of a few fF | Not fixed. chgtol 1e-15 removed that flip in the probe, but over whole records it left a latch output between levels at the read (dc bench at tt, cycle 628, and the ramp bench, cycle 219, where q3 rang between 0.71 and 0.83 V from step to step until the next edge), kept 1 late change at ss_cold and 0 at ff_hot, and raised the CPU by 45% to 55% (dc 3446 s against 2219 s, start-up 2066 to 2271 s against 1398 to 1592 s, signoff sim). It was dropped. The dc bench with its bound halved to 12.5 ns held no late change and no bubble at tt (make crossings at tt before the boost pole was resplit, 2690 s of CPU) |
 
 ## 3. Calibration logic
 
