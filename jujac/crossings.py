@@ -14,6 +14,8 @@ CELLS          = 7
 BOUND_LIMIT    = 0.05
 
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
+MORE   = re.compile(r"^(.*) and (\d+) more$")
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ROW    = re.compile(r"^row (\w+), ([^:]+):\s*(.*)$")
 ORIGIN = re.compile(r"^Not a sign-off\. (\w+) of ")
 EXIT   = re.compile(r"^signoff exit status (\d+)$")
@@ -44,20 +46,64 @@ def parse_value(text):
 
 
 def parse_summary(payload):
-    """Figures of a summary line, or None when the line reports a failed run."""
+    """Figures of a summary line and how many it left out, or None for a failed run."""
+    more = 0
+    if cut := MORE.match(payload):
+        payload, more = cut.group(1), int(cut.group(2))
     items = payload.split(", ")
     pairs = [FIGURE.match(item) for item in items]
     if not any(pairs):
         return None
     if not all(pairs):
         raise CrossingsError(f"summary mixes figures and text: {payload!r}")
-    return {pair.group(1): parse_value(pair.group(2)) for pair in pairs}
+    return {pair.group(1): parse_value(pair.group(2)) for pair in pairs}, more
+
+
+def printed_figures(folder):
+    """Every figure that the run logs under one signoff sim folder printed, by name."""
+    logs = sorted(Path(folder).glob("*/run.log")) + sorted(Path(folder).glob("*/post.log"))
+    if len(list(Path(folder).glob("*/run.log"))) != 1:
+        raise CrossingsError(f"{folder}: expected the log of one run")
+    figures = {}
+    for log in logs:
+        for line in log.read_text().splitlines():
+            if (match := PRINTED.match(line)) and match.group(1) not in figures:
+                try:
+                    figures[match.group(1)] = parse_value(match.group(2))
+                except CrossingsError:
+                    continue
+    return figures
+
+
+def complete(run, folder):
+    """Fill the figures that a cut summary line left out from the run's own logs."""
+    if not run["figures"] or not run["more"]:
+        return run
+    found = {name: value for name, value in printed_figures(folder).items() if name not in run["figures"]}
+    run["figures"].update(found)
+    run["more"] = max(run["more"] - len(found), 0)
+    return run
+
+
+def row_value(run, name, figure):
+    """A row's figure from the run's figures, else the number that opens signoff's row line."""
+    if run["figures"] and figure in run["figures"]:
+        return shown(run["figures"][figure])
+    if name in run["rows"]:
+        first = run["rows"][name][1].split(" ", 1)[0]
+        try:
+            return shown(parse_value(first))
+        except CrossingsError:
+            pass
+    if run["figures"]:
+        raise CrossingsError(f"row {name} has no figure {figure} in its run")
+    return ""
 
 
 def parse_log(text, bench, corner):
     """One signoff sim log of the Makefile: figures, rows, netlist and exit status."""
     run = {"figures": None, "failure": None, "rows": {}, "netlist": None, "status": None,
-           "conditions": ""}
+           "conditions": "", "more": 0}
     head = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}((?: [\w.]+=\S+)*): (.*)$")
     for line in text.splitlines():
         if match := head.match(line):
@@ -65,11 +111,11 @@ def parse_log(text, bench, corner):
                 raise CrossingsError(f"{bench} at {corner}: two summary lines")
             run["conditions"] = match.group(1).strip()
             payload = match.group(2).strip()
-            figures = parse_summary(payload)
-            if figures is None:
+            summary = parse_summary(payload)
+            if summary is None:
                 run["failure"] = payload
             else:
-                run["figures"] = figures
+                run["figures"], run["more"] = summary
         elif match := ROW.match(line):
             run["rows"][match.group(1)] = (match.group(2), match.group(3))
         elif match := ORIGIN.match(line):
@@ -178,6 +224,8 @@ def report(directory, runs, config=CONFIG):
         corner, bench = run.split("/")
         log = Path(directory) / corner / f"{bench}.log"
         parsed = parse_log(log.read_text(), bench, corner) if log.exists() else None
+        if parsed is not None:
+            complete(parsed, Path(directory) / corner / bench / "spec" / bench)
         results.append((bench, corner, parsed))
 
     names = list(dict.fromkeys(corner for _, corner, _ in results))
@@ -204,7 +252,7 @@ def report(directory, runs, config=CONFIG):
                 value, status, netlist = "", "not run", ""
             else:
                 netlist = parsed["netlist"]
-                value = shown(parsed["figures"][figure]) if parsed["figures"] and figure in parsed["figures"] else ""
+                value = row_value(parsed, name, figure)
                 status = parsed["rows"][name][0] if name in parsed["rows"] else "not judged"
             lines.append(f"| {name} | {bench} | {corner} | {netlist} | {value} | {limit_text(row)} "
                          f"| {status} | {scope_note(row, corner)} |")
@@ -238,6 +286,8 @@ def report(directory, runs, config=CONFIG):
         else:
             outcome = "ran" if parsed["status"] == 0 else f"ran, exit status {parsed['status']}"
             figures = ", ".join(f"{name} {shown(value)}" for name, value in parsed["figures"].items())
+            if parsed["more"]:
+                figures += f", and {parsed['more']} that signoff derived, in its log"
         where = f"{corner} ({parsed['conditions']})" if parsed["conditions"] else corner
         lines.append(f"| {bench} | {where} | {parsed['netlist']} | {outcome} | {figures} |")
     return "\n".join(lines) + "\n"

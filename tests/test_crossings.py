@@ -131,3 +131,38 @@ def test_log_cut_before_its_exit_status_fails():
 def test_log_of_another_run_fails():
     with pytest.raises(crossings.CrossingsError):
         crossings.parse_log(LOG, "integ", "ff_hot")
+
+
+# ------------------------------------------------------------------------------
+# Summary lines that signoff cuts short
+# ------------------------------------------------------------------------------
+
+CUT = LOG.replace("leak_pole_hz=44.491..54.421", "leak_pole_hz=44.491..54.421 and 2 more")
+
+
+def run_folder(tmp_path, text):
+    folder = tmp_path / "spec" / "integ"
+    (folder / "ss_cold").mkdir(parents=True)
+    (folder / "ss_cold" / "run.log").write_text(text)
+    return folder
+
+
+def test_cut_summary_is_completed_from_the_run_log(tmp_path):
+    run = crossings.parse_log(CUT, "integ", "ss_cold")
+    assert run["more"] == 2
+    folder = run_folder(tmp_path, "integ2_leak_pole_hz = 44.491\nservo_na = -1\ncpu_seconds = 8.65\n")
+    crossings.complete(run, folder)
+    assert run["figures"]["cpu_seconds"] == (8.65, 8.65)
+    assert run["figures"]["servo_na"] == (-207.26, -207.26)
+
+
+def test_cut_summary_counts_what_the_run_log_lacks(tmp_path):
+    run = crossings.parse_log(CUT, "integ", "ss_cold")
+    crossings.complete(run, run_folder(tmp_path, "cpu_seconds = 8.65\n"))
+    assert run["more"] == 1
+
+
+def test_row_figure_found_nowhere_fails():
+    run = crossings.parse_log(LOG.replace("row integrator_stability", "row other_row"), "integ", "ss_cold")
+    with pytest.raises(crossings.CrossingsError):
+        crossings.row_value(run, "integrator_stability", "missing_figure")

@@ -133,7 +133,7 @@ These are still open and stand in signoff/pending, except the layout couplings a
 | Trim steps at the major carries of 0.007% of Iu at tt, 0.014% at ss_cold and below zero at ff_hot | The series trim stacks carry more than 1/N of a unit, so the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 against 1, 2, 4, 8 and 16, and the trim range at tt is 3.95% against 4.65%. The trim residual still meets its row (worst 0.115%, section 4), and the array's trim-step row, which takes each bit's step as one LSB, reads 0.11% to 0.17% | Size the stacks so that each bit carries its binary share, then redraw the array |
 | Couplings in the drawn array | Each cell's q track runs beside the ncas track and couples 18.2 fF to it, 132.7 fF of switching nodes against 458 fF of wiring on ncas. Toggling cell 0 every cycle at tt kicks ncas by +53 and -45 mV at its edges, which moves each other cell's charge by 0.24% of Iu times the period in the sign of the edge, and cell 0's own by +1.14% in the cycle it joins outp and -1.30% in the cycle it joins outn (ff_hot +1.22% and -1.37%). Over a pair of cycles the charge is kept within 0.01%, so this is a charge moved by every change and not a gain error. With the q to ncas capacitors moved to vss the neighbours move 0.04% and cell 0 about 0.95%, which fits the 4.4 fF from its q_bar to its own trim4 node. Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells (transient deck of the extracted array at tt and ff_hot with cell 0 toggling, outputs at 1.05 V, signoff sim). Whether this activity-dependent charge moves the mean codes has not been tested | Route q away from ncas or shield it, decouple ncas, and even out the trim wiring |
 | Store settling of 0.048% at ss_cold on the extracted array | The copier bench's store from a bus left 0.41 V away settles to 0.017% on the schematic but 0.048% with the extracted bus's 100 fF, against the 0.03% that review case 2.2 allows. The trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
-| Latch outputs that move between clock edges, one or two in a record | A latch's state moves inside one long solver step with its slave shut. In a probe of the dc deck at tt at the 50 ns bound, one step held latch 1's new data in its master and its shut slave at 0.91 V together, and trap then kept the slave there for 260 ns, so the cycle read undecided. Other cases move one latch, or three at once, 0.2 to 0.9 of the period after an edge. At a 25 ns bound the dc bench kept 1 at tt and 1 at ff_hot; trtol 3 kept 4 at tt, gear 2 at tt, and itl4 4 changed nothing (scratch copies of the dc deck, signoff sim, schematic with the extracted array). The start-up bench keeps 1 at tt, and the hold record 1 at ss_cold and 6 at ff_hot (doc/hold.md) | Find a bound or timepoints that resolve a latch's decision without doubling the CPU; the rows dc_mid_cycle and startup_mid_cycle stand in signoff/pending |
+| Latch outputs that move between clock edges, one or two in a record | A latch's state moves inside one long solver step with its slave shut. In a probe of the dc deck at tt at the 50 ns bound, one step held latch 1's new data in its master and its shut slave at 0.91 V together, and trap then kept the slave there for 260 ns, so the cycle read undecided. At the 25 ns bound a probe showed latch 0's master taking a new decision in one step and its shut slave taking the other state in the next (section 2). On the circuit of commit 1c0aaca the dc bench keeps 1 at tt, where it also reads as a bubble, 1 at ff_hot and 0 at ss_cold, and the start-up and ramp benches 0 (signoff sim, schematic with the extracted array). The overload run of sample 2 at tt stopped on a latch output between levels at cycle 209. trtol 3 kept 4 at tt, gear 2, itl4 4 changed nothing, and chgtol 1e-15 left outputs between levels at 45% to 55% more CPU. The hold record predates these circuits (doc/hold.md) | Find a bound or timepoints that resolve a master's decision without doubling the CPU; the rows dc_mid_cycle and dc_thermometer stand in signoff/pending |
 
 ## 9. Loop filter
 
