@@ -753,3 +753,21 @@ in the README, the others from the signoff sim run or probe deck they name.
        it (signoff sim, circuit of commit 1c0aaca): the start-up and ramp
        benches read no bubble and no late change without it. CI.
        doc/failures.md, section 2.
+   * - 6.14
+     - doc/crossings.md predated the drawn array, the bias changes and the
+       mended latch.
+     - Low
+     - make crossings is rerun on this circuit: each block's shortest bench
+       at the four crossings, the dc bench at ff 1.7 V 70 C, and the dc
+       bench at tt with its bound and with half of it. The table generator
+       takes the figures that signoff's summary line leaves out from each
+       run's own logs.
+     - doc/crossings.md (make crossings, schematic with the extracted
+       array): every block row met at every crossing after case 6.12,
+       ntrim_settle 0.46 to 0.51 mV, leak poles 624 to 1057 Hz, noise
+       99.7 to 106.5 pA, power up to 55.9 uW at ff 1.9 V 70 C with high
+       passives. The dc bench at ff 1.7 V 70 C reads 0.287% of full scale
+       with no bubble or late change, at tt the bubble and late change of
+       case 6.13, and the halved bound moves the 0 and +2 uA windows by
+       one code in 128 (dc_step_bound_check, signoff/pending).
+       tests/test_crossings.py.

@@ -48,24 +48,24 @@ The drawn unit array is shown below (565 by 471 um). Each row holds one half of 
 
 ## 2. Results
 
-The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit 1876dcc with an empty HOME, which ran `signoff run` on both configurations and exited 0. The modulator ended SIGNOFF OPEN, with its two failing rows in `signoff/pending`, and the drawn array SIGNOFF PASS. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. The commits after 1876dcc change documents, the reasons in `signoff/pending`, the dc and start-up time-outs (raised to three times that run's slowest) and the shared code of the dc and ramp post scripts, which reread that run's dc and ramp records with the same figures. The whole of .ci/run was not rerun on them.
+The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit 7852039 with an empty HOME, which ran `signoff run` on both configurations. The drawn array ended SIGNOFF PASS. The modulator ended SIGNOFF FAIL, for two items that were not in `signoff/pending`: the unit current error after trim read 1.109% at ff_hot sample 7 and 1.049% at sample 8 against 0.3%, and the planted fault small_integ1_capacitor could not be applied, since its patch still named integ1's capacitors as they were before the integrators were redrawn. Its other two failing rows, dc_thermometer and dc_mid_cycle, are listed in `signoff/pending`. The commits after 7852039 add the trim residual to `signoff/pending` with no attempt made yet, rewrite the fault's patch against the present integ1 (it applies with patch --dry-run, and whether the model bench then catches it has not been run), rerun the crossings and regenerate the documents. The whole of .ci/run was not rerun on them, so no CI run of the present commit has ended OPEN or PASS.
 
-The rows and their worst figures are listed in the following table.
+Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. The rows and their worst figures are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|
-| Power at 1.8 V and 27 C | at most 120 | 49.96 | uW | ff | transistors | met (stretch 60 met) |
-| Mean code at -1.5, 0 and +1.5 uA, mid-scale trim | at most 1 | 0.27 | % FS | ss_cold | transistors | met |
-| Mean code at -2 and +2 uA | at most 1 | 0.36 | % FS | ss_cold | transistors | met |
-| First window after supply ramp, reset and calibration | at most 1 | 0.11 | % FS | ss_cold | transistors | met |
-| Each window of a slow ramp, typical | at most 1 | 0.11 | % FS | tt | transistors | met |
-| Leak pole of each integrator | 0 to 1600 | 39.2 to 143.1 | Hz | all corners | schematic | met |
-| Unit current error after trim, 8 samples | at most 0.3 | 0.126 | % | ss_cold sample 7 | transistors | met |
-| Unit current error before trim, 8 samples | reported | 0.17 to 0.62 | % | all corners | transistors | measured |
+| Power at 1.8 V and 27 C | at most 120 | 50.19 | uW | ff | transistors | met (stretch 60 met) |
+| Mean code at -1.5, 0 and +1.5 uA, mid-scale trim | at most 1 | 0.29 | % FS | ff_hot | transistors | met |
+| Mean code at -2 and +2 uA | at most 1 | 0.42 | % FS | ff_hot | transistors | met |
+| First window after supply ramp, reset and calibration | at most 1 | 0.11 | % FS | tt | transistors | met |
+| Each window of a slow ramp, typical | at most 1 | 0.074 | % FS | tt | transistors | met |
+| Leak pole of each integrator, nominal devices | 0 to 1600 | 717.1 to 919.8 | Hz | all corners | schematic | met |
+| Unit current error after trim, 8 samples | at most 0.3 | 1.109 | % | ff_hot sample 7 | transistors | missed at ff_hot samples 7 and 8, in pending |
+| Unit current error before trim, 8 samples | reported | 0.30 to 0.73 | % | all corners | transistors | measured |
 | Latch decision 250 ns after a 50 nA step | at least 1 | 1 | | all corners | schematic | met |
-| Input-referred noise, 1 Hz to 2 kHz, estimate from .noise | at most 200 | 124.5 | pA rms | tt | schematic | met |
-| Peak SNDR after calibration, 3 samples | at least 66 | 72.86 | dB | ff_hot sample 3 | model | met |
-| SFDR after calibration, stretch | at least 78 | 74.27 | dB | ff_hot sample 3 | model | missed (stretch, gates nothing) |
+| Input-referred noise, 1 Hz to 2 kHz, estimate from .noise | at most 200 | 103.1 | pA rms | tt | schematic | met |
+| Peak SNDR after calibration, 3 samples | at least 66 | 77.44 | dB | ff_hot sample 1 | model | met |
+| SFDR after calibration, stretch | at least 78 | 78.51 | dB | ff_hot sample 1 | model | met (stretch) |
 | Model mean code against transistors | at most 0.5 | 0.22 | % FS | tt | model and transistors | met (ss_cold and ff_hot 0.11) |
 | Trim search bench, failed checks | at most 0 | 0 | | Icarus | RTL | met |
 | Outputs unknown after reset | at most 0 | 0 | | Icarus | RTL | met |
@@ -76,35 +76,38 @@ The project's own rows are listed in the following table.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Non-thermometer cycles in the dc, ramp and first start-up windows | at most 0 | 0 | all corners | met |
+| Non-thermometer cycles in the dc windows | at most 0 | 1 | tt (ss_cold and ff_hot 0) | missed, in pending |
+| Non-thermometer cycles in the ramp and first start-up windows | at most 0 | 0 | all corners | met |
 | Latch changes between clock edges in the dc windows | at most 0 | 1 | tt and ff_hot (ss_cold 0) | missed, in pending |
-| Latch changes between clock edges in the ramp windows | at most 0 | 0 | tt | met |
-| Latch changes between clock edges in the first start-up window | at most 0 | 1 | tt (ss_cold and ff_hot 0) | missed, in pending |
+| Latch changes between clock edges in the ramp and first start-up windows | at most 0 | 0 | all corners | met |
 | Flash outputs after a decision made while the clock is high (race case) | at least 1 | 1 | all corners | met |
 | Latch holds with its data at the falling edge | at least 1 | 1 | all corners | met |
-| Bias start-up disagreement, bias_gen loaded by the array | at most 5 mV | 0.084 mV | ff_hot | met |
-| SNDR with the worst aligned residual pattern | at least 66 dB | 71.18 dB | ff_hot sample 3 | met |
+| Bias start-up disagreement, bias_gen loaded by the array | at most 5 mV | 0.001 mV | tt | met |
+| ntrim 30 us after the supply ramp, boost on | at most 2 mV | 0.49 mV | tt | met |
+| ntrim step when the boost lets go | at most 2 mV | 1.30 mV | ss_cold | met |
+| Leak pole of each integrator under mismatch, 8 samples | 0 to 1600 Hz | 511.1 to 1128.9 Hz | all corners | met |
+| SNDR with the worst aligned residual pattern | at least 66 dB | 70.74 dB | ss_cold sample 3 | met |
 
-Every trim bit's step of the extracted array lies within 0.1% to 0.2% of Iu, with zero DRC errors and an LVS match. The figure of merit, SNDR + 10 log10(bandwidth / power), is 148.9 dB at the worst SNDR (model) and the power of the same corner (transistors). All four planted faults are caught: the detector follower at its first short length (latch decision), the comparator read with the wrong polarity (logic bench), integ1's capacitors drawn at a hundredth of their area (model SNDR), and a trim wire on the wrong bit in the layout (LVS).
+Reset is released 31.5 us after the supply ramp, where it was held 400 us, since a power-up boost in the array carries ntrim while cal is high. Every trim bit's step of the extracted array lies within 0.1% to 0.2% of Iu, with zero DRC errors and an LVS match. The figure of merit, SNDR + 10 log10(bandwidth / power), is 153.4 dB at the worst SNDR (model) and the power of the same corner (transistors). Of the planted faults, the detector follower at its first short length (latch decision), the comparator read with the wrong polarity (logic bench) and a trim wire on the wrong bit in the layout (LVS) were caught in CI. integ1's capacitors drawn at a hundredth of their area (model SNDR) could not be applied in CI, as stated above.
 
-The changes between clock edges that remain are one a record, each a latch's state moved inside one long solver step with its slave shut. At the falling clock edge such moves had put the flash outputs half a period early at ff_hot, which the old half-period read hid and which had pushed the model's agreement there to 1.45%. Timepoints through each clock edge end those, and the latch now takes non-overlapping phases from the flash's generator (doc/failures.md, section 2, probes of the dc deck on the schematic with the extracted array). `make hold` holds six levels for three windows each, and every window lies within 0.064%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot (doc/hold.md, signoff sim runs outside CI, schematic with the extracted array).
+The late latch changes that remain in the dc bench are a latch's state moved inside one long solver step with its slave shut, and at tt it reads as one cycle that is not a thermometer code (doc/failures.md, section 2). `make hold` holds six levels for three windows each, and every window lay within 0.064%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot (doc/hold.md, signoff sim runs outside CI, schematic with the extracted array), on a circuit before the power-up boost, the copier's park replica and the integrators' length ratio. It was not rerun on this one.
 
-The CI run took 381 core-minutes of ngspice CPU over 158 runs (390 for every process) and 61 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`, and against 335 core-minutes and 58 minutes in the run before. The CPU of each bench, summed over its runs from ngspice's own count with the other runs beside it, is listed in the following table.
+The CI run took 411 core-minutes of ngspice CPU over 137 runs (424 for every process) and 70 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`, and against 381 core-minutes and 61 minutes in the run of commit 1876dcc. The start-up runs fell from up to 2638 s each to up to 1901 s, and the array's added devices raised every other loop run by about a quarter. Every run ended within a third of its time-out. The CPU of each bench, summed over its runs from ngspice's own count with the other runs beside it, is listed in the following table.
 
 | Bench | Runs | CPU, sum | CPU, slowest run |
 |---|---|---|---|
-| startup | 3 | 7658 s | 2638 s |
-| dc | 3 | 5043 s | 1742 s |
-| cal | 24 | 4245 s | 217 s |
-| agree (ngspice runs inside it) | 18 | 2239 s | 751 s |
-| ramp | 1 | 985 s | 985 s |
-| power | 3 | 780 s | 266 s |
-| model (ngspice runs inside it, fault reruns included) | 45 | 549 s | 25 s |
-| latch | 3 | 349 s | 120 s |
+| dc | 3 | 6645 s | 2397 s |
+| startup | 3 | 5402 s | 1901 s |
+| cal | 24 | 4099 s | 224 s |
+| agree (ngspice runs inside it) | 18 | 3970 s | 1266 s |
+| ramp | 1 | 1366 s | 1366 s |
+| model (ngspice runs inside it, fault reruns included) | 45 | 969 s | 46 s |
+| power | 3 | 950 s | 339 s |
+| latch (fault reruns included) | 6 | 872 s | 173 s |
 
 The datasheet, `doc/datasheet.md`, is generated from this run with its plots, the model's output spectrum at the worst corner, mean code against input from the transistors, and the unit currents before and after trim.
 
-The crossing-corner runs of `make crossings` are in `doc/crossings.md`. Every row read there is met at every crossing. Its block runs were made before the array was drawn, its dc runs before the array diode was re-centred, and none of them on the mended latch.
+The crossing-corner runs of `make crossings` are in `doc/crossings.md`, made on the circuit of this commit's cells. Every block row is met at every crossing. The dc bench at ff, 1.7 V, 70 C meets every row, and at tt it shows the same late change and bubble as CI. The overload record, `doc/overload.md`, recovers in 16 cycles at tt sample 1, made before the boost pole was resplit, which is switched out in conversion.
 
 ## 3. Use
 
