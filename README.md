@@ -48,7 +48,7 @@ The drawn unit array is shown below (565 by 471 um). Each row holds one half of 
 
 ## 2. Results
 
-The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit 7852039 with an empty HOME, which ran `signoff run` on both configurations. The drawn array ended SIGNOFF PASS. The modulator ended SIGNOFF FAIL, for two items that were not in `signoff/pending`: the unit current error after trim read 1.109% at ff_hot sample 7 and 1.049% at sample 8 against 0.3%, and the planted fault small_integ1_capacitor could not be applied, since its patch still named integ1's capacitors as they were before the integrators were redrawn. Its other two failing rows, dc_thermometer and dc_mid_cycle, are listed in `signoff/pending`. The commits after 7852039 add the trim residual to `signoff/pending` with no attempt made yet, rewrite the fault's patch against the present integ1 (it applies with patch --dry-run, and whether the model bench then catches it has not been run), rerun the crossings and regenerate the documents. The whole of .ci/run was not rerun on them, so no CI run of the present commit has ended OPEN or PASS.
+The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit 7852039 with an empty HOME, which ran `signoff run` on both configurations. The drawn array ended SIGNOFF PASS. The modulator ended SIGNOFF FAIL, for two items that were not in `signoff/pending`: the unit current error after trim read 1.109% at ff_hot sample 7 and 1.049% at sample 8 against 0.3%, and the planted fault small_integ1_capacitor could not be applied, since its patch still named integ1's capacitors as they were before the integrators were redrawn. Its other two failing rows, dc_thermometer and dc_mid_cycle, are listed in `signoff/pending`. The commits after 7852039 add the trim residual to `signoff/pending` with no attempt made yet, rewrite the fault's patch against the present integ1 (it applies with patch --dry-run; a faults run on it was stopped by its own 15 minute limit before a verdict, so whether the model bench catches it is not known), rerun the crossings and regenerate the documents. The whole of .ci/run was not rerun on them, so no CI run of the present commit has ended OPEN or PASS.
 
 Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. The rows and their worst figures are listed in the following table.
 

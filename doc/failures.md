@@ -134,7 +134,7 @@ These are still open and stand in signoff/pending, except the layout couplings a
 | Couplings in the drawn array | Each cell's q track runs beside the ncas track and couples 18.2 fF to it, 132.7 fF of switching nodes against 458 fF of wiring on ncas. Toggling cell 0 every cycle at tt kicks ncas by +53 and -45 mV at its edges, which moves each other cell's charge by 0.24% of Iu times the period in the sign of the edge, and cell 0's own by +1.14% in the cycle it joins outp and -1.30% in the cycle it joins outn (ff_hot +1.22% and -1.37%). Over a pair of cycles the charge is kept within 0.01%, so this is a charge moved by every change and not a gain error. With the q to ncas capacitors moved to vss the neighbours move 0.04% and cell 0 about 0.95%, which fits the 4.4 fF from its q_bar to its own trim4 node. Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells (transient deck of the extracted array at tt and ff_hot with cell 0 toggling, outputs at 1.05 V, signoff sim). Whether this activity-dependent charge moves the mean codes has not been tested | Route q away from ncas or shield it, decouple ncas, and even out the trim wiring |
 | Store settling of 0.068% at ss_cold on the extracted array | The copier bench's store from a bus left 0.28 V away settles to 0.0099%, 0.068% and 0.0023% at tt, ss_cold and ff_hot with the park replica and the en-gated selects (signoff sim of the copier bench on commit eb95ad4, extracted array), against the 0.03% that review case 2.2 allows; before the park replica it read 0.048% from 0.41 V away. The crossing corners read 0.0068% to 0.068%, with 0.034% at ss_cold and low passives (doc/crossings.md). No row reads it, and the trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
 | Unit current error after trim of 1.109% and 1.049% at ff_hot samples 7 and 8, against 0.3% | In the CI run of .ci/run on commit 7852039 (cal bench, extracted array) the other 22 runs read 0.050% to 0.152%. In sample 8 the cells sink 411 to 414 nA at code 16 and five of seven end at code 31, so the upward trim range at ff_hot, cut by bit weights short of binary (trim steps row below), does not reach the reference. In sample 7 cell 5 ends at code 31 at 444.3 nA while the others end at codes 21 to 26 near 437 to 441 nA, which no range shortfall explains. The CI run of commit 1876dcc read 0.126% at worst. Not yet probed | Rerun the two samples with the search's decisions printed, then size the trim stacks for a binary range that covers three sigma at ff_hot; the row trim_residual stands in signoff/pending |
-| The planted fault small_integ1_capacitor could not be applied in the CI run of commit 7852039 | Its patch still named integ1's capacitors at 52.4 um, as they were before the integrators were redrawn at 46.87 um | The patch is rewritten against the present integ1 and applies (patch --dry-run); its signoff faults run had not finished when this was written |
+| The planted fault small_integ1_capacitor could not be applied in the CI run of commit 7852039 | Its patch still named integ1's capacitors at 52.4 um, as they were before the integrators were redrawn at 46.87 um | The patch is rewritten against the present integ1 and applies (patch --dry-run); a signoff run --only faults on it was stopped by its own 15 minute limit before any verdict, so whether the model bench catches it again is not known |
 | Latch outputs that move between clock edges, one or two in a record | A latch's state moves inside one long solver step with its slave shut. In a probe of the dc deck at tt at the 50 ns bound, one step held latch 1's new data in its master and its shut slave at 0.91 V together, and trap then kept the slave there for 260 ns, so the cycle read undecided. At the 25 ns bound a probe showed latch 0's master taking a new decision in one step and its shut slave taking the other state in the next (section 2). On the circuit of commit 1c0aaca the dc bench keeps 1 at tt, where it also reads as a bubble, 1 at ff_hot and 0 at ss_cold, and the start-up and ramp benches 0 (signoff sim, schematic with the extracted array). The overload run of sample 2 at tt stopped on a latch output between levels at cycle 209. trtol 3 kept 4 at tt, gear 2, itl4 4 changed nothing, and chgtol 1e-15 left outputs between levels at 45% to 55% more CPU. The hold record predates these circuits (doc/hold.md) | Find a bound or timepoints that resolve a master's decision without doubling the CPU; the rows dc_mid_cycle and dc_thermometer stand in signoff/pending |
 
 ## 9. Loop filter
