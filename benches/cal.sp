@@ -143,6 +143,13 @@ xcal_array vdd 0 array_cal_in array_cal control_buffer
 * KLU takes a quarter off the CPU time of this deck
 .options klu
 
+* Integrate by gear. Trap carries each capacitor's current from one step into
+* the next, and in the 1 ns step in which sense falls and the copier's output
+* latch closes its keeper, the latch's nodes of a few fF took their other state
+* while both drivers held the old one: 16 of 28 decisions of 1 were lost at
+* ff_hot sample 7 (doc/failures.md, section 4).
+.options method=gear
+
 .control
 save i(voutp) v(rst_n) v(done) v(xunits.ntrim) v(pb) v(cal_bus) v(xcopier.park)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34)
