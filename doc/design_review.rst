@@ -771,3 +771,31 @@ in the README, the others from the signoff sim run or probe deck they name.
        case 6.13, and the halved bound moves the 0 and +2 uA windows by
        one code in 128 (dc_step_bound_check, signoff/pending).
        tests/test_crossings.py.
+   * - 6.15
+     - The CI run of commit 7852039 read a unit current error after trim
+       of 1.109% and 1.049% at ff_hot samples 7 and 8, against 0.3%. Probe
+       decks of its netlists found the copier's output latch taking its
+       other state in the 1 ns step in which sense fell and its keeper
+       closed: 16 of 28 decisions of 1 lost in sample 7 and 32 of 34 in
+       sample 8, so the codes climbed. Timepoints every 0.05 ns through one
+       such edge kept the state, so the flip is trap's and not the
+       circuit's.
+     - High
+     - The cal bench integrates by gear, which carries no capacitor
+       current from one step into the next.
+     - Cal bench at tt, ss_cold and ff_hot, eight samples each (signoff
+       sim on commit ba353ee, extracted array): trim_residual 0.050% to
+       0.201%, worst at ff_hot sample 7. Probe decks of ff_hot samples 7
+       and 8 with trap and gear. CI. doc/failures.md, section 4.
+   * - 6.16
+     - The planted fault small_integ1_capacitor could not be applied in the
+       CI run of commit 7852039. Its patch named integ1's capacitors as
+       they were before the integrators were redrawn.
+     - Medium
+     - The patch is rewritten against the present integ1.
+     - signoff run --only faults on commit cd2bbd4: the patched model
+       bench fitted integ1's leak pole at 2806 Hz at tt sample 1, outside
+       the model's range of 0 to 1600 Hz, and gave no SNDR in any of its
+       nine runs, so spec:sndr fails on the fault as declared. That check
+       ended on signoff's 60 minute limit for its own clean run, which
+       shared the cores with seven other runs. CI.

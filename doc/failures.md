@@ -73,6 +73,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | A stray sel while en was low pulled pb 40 to 50 mV and the array's feed up 42% (operating points, schematic) | A selected cell sank its current from the parked bus | Each unit cell gates sel with en |
 | The copier bench's store settling went from 0.050% to 0.080% at ss_cold with the new park | The bench raises the reference's sel at t=0 and en at 1 us, and the stray current pulled the park to ground, so the first store started 0.71 V away | The unit cell's sel gate keeps the cell off until en rises |
 | ntrim 8.1 mV off its operating point 30 us after a 1 us ramp at ff_hot with high passives (crossing run of the bias bench, make crossings, schematic bias_gen with the extracted array), against 1.09 mV at tt and 1.36 mV at ff_hot | The split pole still rose with the ramp to 1.17 V at tt and 1.24 V at ff_hot, above its working level of 1.10 and 0.98 V. ntrim overshot to 0.53 to 0.57 V, the diode emptied the pole, the follower shut and the sink pulled ntrim to ground, and the pole then climbed back on the 100 nA feed, which ended near 29 us at ff_hot and after 30 us with 10% more capacitance (probe decks of the bias bench's 1 us ramp at six corners, extracted array) | The pole split 25/27 um in place of 30/21 um, the same 2.7 pF, so the ramp leaves it at 0.77 to 0.87 V, below its working level at every corner, and the feed lifts it without an overshoot. ntrim then lies within 0.09 mV of its 60 us level at 30 us at the six corners (probe decks), and the bias bench's row ntrim_settle reads 0.49, 0.46 and 0.49 mV from the operating point at tt, ss_cold and ff_hot, the held offset of the boost (signoff sim, schematic bias_gen with the extracted array) |
+| Unit current error after trim of 1.109% and 1.049% at ff_hot samples 7 and 8, against 0.3% (CI run of .ci/run on commit 7852039, cal bench, extracted array) | The copier's output latch lost its decision as sense fell. Trap carries each capacitor's current from one step into the next, and in the 1 ns step in which the keeper closed, the latch's nodes of a few fF took their other state while the pass gate and the keeper both drove the old one. In sample 7, 16 of the 28 decisions at which the cell sank more than the reference were held as less, so the codes climbed: cell 5 took all five bits and ended at code 31. In sample 8, 32 of 34 were lost. Timepoints every 0.05 ns through one such edge kept the state there, so the flip is the integration's and not the circuit's (probe decks of the CI netlists with signoff's ngspice settings, decisions read from cmp before and after each falling edge of sense) | The cal bench integrates by gear, which carries no capacitor current across a step: no decision lost at ff_hot sample 7 (probe deck), and the residual reads 0.065% to 0.131% at tt, 0.050% to 0.172% at ss_cold and 0.060% to 0.201% at ff_hot over the 24 runs, worst at ff_hot sample 7 (signoff sim of the cal bench of commit ba353ee, extracted array). Gear costs about 15% more CPU a run (tt sample 1, 264 against 229 s side by side). The start-up bench keeps trap, and at ff_hot it held all 14 of its decisions of 1 through the falling edge of sense (probe of its CI netlist with cmp and sense saved, to 760 us); no row of that bench reads the trim codes |
 
 ## 5. Benches
 
@@ -93,6 +94,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | The start-up bench took a third more timepoints a cycle than the dc bench | Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, and the trim search is co-simulated | The start-up and cal benches set xtrtol to 7, as the dc bench runs; 150 against 204 timepoints a cycle in reset, and 389 against 535 s of CPU for the cal bench at ss_cold sample 7 with the same codes |
 | The cal bench took 678 s of CPU at tt against 430 s | A digital OR of the logic's cal and a start pulse, which held the array's cal high from the operating point, slowed the whole transient | A line of the bench's own, high from the operating point and falling at done's clock edge |
 | Probe decks drew a mismatch unlike signoff's and ran on several threads, and two were ended by the kernel for memory | They ran without the project's ngspice settings, and each whole-modulator copy held 1.1 GB | Probes read the settings that signoff writes, one thread each |
+| The planted fault small_integ1_capacitor could not be applied in the CI run of commit 7852039 | Its patch still named integ1's capacitors at 52.4 um, as they were before the integrators were redrawn at 46.87 um | The patch is rewritten against the present integ1. Under it the model bench fits integ1's leak pole at 2806 Hz at tt sample 1 and gives no SNDR in its nine runs, so spec:sndr fails as declared (signoff run --only faults on commit cd2bbd4, whose own clean run ended on signoff's 60 minute limit with seven other runs on the cores) |
 
 ## 6. Unit array layout
 
@@ -130,11 +132,9 @@ These are still open and stand in signoff/pending, except the layout couplings a
 | Failure | What is known | Next step |
 |---|---|---|
 | CI over its budget of 150 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone of commit 1876dcc took 381 core-minutes of ngspice CPU (390 for every process) and 61 minutes on eight cores, against 335 and 58 in the run before: start-up 7658 s, dc 5043 s, cal 4245 s, agree 2239 s, ramp 985 s, power 780 s, model 549 s and latch 349 s. The clock edges' timepoints (section 2) and the dc bench's 25 ns bound raised the loop benches. Attempts before: saving only the vectors each measurement reads; KLU in the transient decks; device bypass and a looser reltol (dropped, section 5); the cal bench from the operating point with a sine clock for the logic; a 100 ns bound with trap damped (dropped, section 7). The slowest start-up run alone took 2638 s | Make ntrim settle within tens of microseconds after power-up, so the reset hold and the start-up bench lose about 200 cycles, and find why a cycle in reset takes 97 timepoints |
-| Trim steps at the major carries of 0.007% of Iu at tt, 0.014% at ss_cold and below zero at ff_hot | The series trim stacks carry more than 1/N of a unit, so the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 against 1, 2, 4, 8 and 16, and the trim range at tt is 3.95% against 4.65%. The trim residual still meets its row (worst 0.115%, section 4), and the array's trim-step row, which takes each bit's step as one LSB, reads 0.11% to 0.17% | Size the stacks so that each bit carries its binary share, then redraw the array |
+| Trim steps at the major carries of 0.007% of Iu at tt, 0.014% at ss_cold and below zero at ff_hot | The series trim stacks carry more than 1/N of a unit, so the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 against 1, 2, 4, 8 and 16, and the trim range at tt is 3.95% against 4.65%. The trim residual still meets its row (worst 0.201% at ff_hot sample 7, signoff sim of the cal bench on commit ba353ee, extracted array, section 4), and the array's trim-step row, which takes each bit's step as one LSB, reads 0.11% to 0.17% | Size the stacks so that each bit carries its binary share, then redraw the array |
 | Couplings in the drawn array | Each cell's q track runs beside the ncas track and couples 18.2 fF to it, 132.7 fF of switching nodes against 458 fF of wiring on ncas. Toggling cell 0 every cycle at tt kicks ncas by +53 and -45 mV at its edges, which moves each other cell's charge by 0.24% of Iu times the period in the sign of the edge, and cell 0's own by +1.14% in the cycle it joins outp and -1.30% in the cycle it joins outn (ff_hot +1.22% and -1.37%). Over a pair of cycles the charge is kept within 0.01%, so this is a charge moved by every change and not a gain error. With the q to ncas capacitors moved to vss the neighbours move 0.04% and cell 0 about 0.95%, which fits the 4.4 fF from its q_bar to its own trim4 node. Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells (transient deck of the extracted array at tt and ff_hot with cell 0 toggling, outputs at 1.05 V, signoff sim). Whether this activity-dependent charge moves the mean codes has not been tested | Route q away from ncas or shield it, decouple ncas, and even out the trim wiring |
 | Store settling of 0.068% at ss_cold on the extracted array | The copier bench's store from a bus left 0.28 V away settles to 0.0099%, 0.068% and 0.0023% at tt, ss_cold and ff_hot with the park replica and the en-gated selects (signoff sim of the copier bench on commit eb95ad4, extracted array), against the 0.03% that review case 2.2 allows; before the park replica it read 0.048% from 0.41 V away. The crossing corners read 0.0068% to 0.068%, with 0.034% at ss_cold and low passives (doc/crossings.md). No row reads it, and the trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
-| Unit current error after trim of 1.109% and 1.049% at ff_hot samples 7 and 8, against 0.3% | In the CI run of .ci/run on commit 7852039 (cal bench, extracted array) the other 22 runs read 0.050% to 0.152%. In sample 8 the cells sink 411 to 414 nA at code 16 and five of seven end at code 31, so the upward trim range at ff_hot, cut by bit weights short of binary (trim steps row below), does not reach the reference. In sample 7 cell 5 ends at code 31 at 444.3 nA while the others end at codes 21 to 26 near 437 to 441 nA, which no range shortfall explains. The CI run of commit 1876dcc read 0.126% at worst. Not yet probed | Rerun the two samples with the search's decisions printed, then size the trim stacks for a binary range that covers three sigma at ff_hot; the row trim_residual stands in signoff/pending |
-| The planted fault small_integ1_capacitor could not be applied in the CI run of commit 7852039 | Its patch still named integ1's capacitors at 52.4 um, as they were before the integrators were redrawn at 46.87 um | The patch is rewritten against the present integ1 and applies (patch --dry-run); a signoff run --only faults on it was stopped by its own 15 minute limit before any verdict, so whether the model bench catches it again is not known |
 | Latch outputs that move between clock edges, one or two in a record | A latch's state moves inside one long solver step with its slave shut. In a probe of the dc deck at tt at the 50 ns bound, one step held latch 1's new data in its master and its shut slave at 0.91 V together, and trap then kept the slave there for 260 ns, so the cycle read undecided. At the 25 ns bound a probe showed latch 0's master taking a new decision in one step and its shut slave taking the other state in the next (section 2). On the circuit of commit 1c0aaca the dc bench keeps 1 at tt, where it also reads as a bubble, 1 at ff_hot and 0 at ss_cold, and the start-up and ramp benches 0 (signoff sim, schematic with the extracted array). The overload run of sample 2 at tt stopped on a latch output between levels at cycle 209. trtol 3 kept 4 at tt, gear 2, itl4 4 changed nothing, and chgtol 1e-15 left outputs between levels at 45% to 55% more CPU. The hold record predates these circuits (doc/hold.md) | Find a bound or timepoints that resolve a master's decision without doubling the CPU; the rows dc_mid_cycle and dc_thermometer stand in signoff/pending |
 
 ## 9. Loop filter
