@@ -56,11 +56,12 @@ ccmp       cmp      0      5f
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
 
-* Bound the step at 25 ns. Unbounded, trap grows it to the print step and the
+* Bound the step at 12.5 ns. Unbounded, trap grows it to the print step and the
 * flash latches codes that are not thermometer codes. At 50 ns one latch at tt
-* was left half way between levels for 260 ns and its cycle read undecided
-* (doc/failures.md, section 2).
-tran 244.140625n 1484.375u 0 25n
+* was left half way between levels for 260 ns, and at 25 ns a shut slave took
+* the other state of its loop one step after its master's new decision, once
+* at tt and once at ff_hot (doc/failures.md, section 2).
+tran 244.140625n 1484.375u 0 12.5n
 
 * Latch outputs at their own timepoints, for the end-of-cycle read and the
 * time of every change

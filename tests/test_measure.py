@@ -423,7 +423,7 @@ def test_loop_decks_clock_and_record_as_the_read_expects():
         repeated = clock.startswith("pwl(0n 0 ") and " 5n {vdd} " in clock and clock.endswith(f" {period_ns} 0) r=0")
         assert pulse or repeated, bench
         assert re.search(r"^rclk\s+clk_src\s+clk\s+1k$", text, re.M), bench
-        assert re.search(r"^tran 244.140625n \S+ 0 (25|50)n$", text, re.M), bench
+        assert re.search(r"^tran 244.140625n \S+ 0 (12.5|25|50)n$", text, re.M), bench
         assert f"wrdata {bench}_latch.txt {' '.join(measure.LATCH_NAMES)}\n" in text, bench
         assert "set wr_singlescale\nset wr_vecnames\n" in text, bench
         assert re.search(rf"^wrdata {bench}_samples.txt v\((monitor|cal)\)$", text, re.M), bench
