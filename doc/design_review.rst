@@ -799,3 +799,17 @@ in the README, the others from the signoff sim run or probe deck they name.
        nine runs, so spec:sndr fails on the fault as declared. That check
        ended on signoff's 60 minute limit for its own clean run, which
        shared the cores with seven other runs. CI.
+   * - 6.17
+     - The dc bench at its 25 ns bound kept one latch output change between
+       clock edges at tt, which also read as a bubble, and one at ff_hot
+       (case 6.13), so rows dc_thermometer and dc_mid_cycle stood in
+       signoff/pending.
+     - Medium
+     - The dc bench bounds its step at 12.5 ns, and its time-out rises to
+       200 minutes from the slowest run. make crossings halves the new
+       bound to 6.25 ns for its step-bound check.
+     - dc bench at tt at 12.5 ns (make crossings, run tt/dc_half_step,
+       3401 s of CPU), at ss_cold and ff_hot (signoff sim on commit
+       8edd9f6, 3544 and 3282 s): no bubble and no late change, mean code
+       within 0.29% of full scale. CI. The check at 6.25 ns has not been
+       run (dc_step_bound_check, signoff/pending).
