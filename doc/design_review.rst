@@ -813,3 +813,13 @@ in the README, the others from the signoff sim run or probe deck they name.
        8edd9f6, 3544 and 3282 s): no bubble and no late change, mean code
        within 0.29% of full scale. CI. The check at 6.25 ns has not been
        run (dc_step_bound_check, signoff/pending).
+   * - 6.18
+     - doc/hold.md predated the power-up boost, the copier's park replica
+       and the integrators' length ratio.
+     - Low
+     - make hold is rerun on this circuit.
+     - doc/hold.md (make hold on the circuit of commit 0fcd62c, schematic
+       with the extracted array): all 54 windows within 0.287% of full
+       scale at tt, ss_cold and ff_hot. At its 50 ns bound the record
+       keeps 7 late latch changes and one bubble at tt and 4 late changes
+       at ff_hot, which no row reads (doc/failures.md, section 8).

@@ -236,11 +236,13 @@ def record(folder, levels=LEVELS_UA, windows=WINDOWS, corners=CORNERS):
         text.append(f"| {corner} | {values['error_pct']:.3f} | {values['mid_cycle_changes']:g} | "
                     f"{values['largest_change_phase']:.3f} | {values['bubble_cycles']:g} |")
         if values["mid_cycle_changes"] > 0:
-            failures.append(f"At {corner}, {values['mid_cycle_changes']:g} latch output changes fall between "
+            changes = values["mid_cycle_changes"]
+            failures.append(f"At {corner}, {changes:g} latch output {'change falls' if changes == 1 else 'changes fall'} between "
                             f"clock edges, the latest at {values['largest_change_phase']:.3f} of the period")
         if values["bubble_cycles"] > 0:
-            failures.append(f"At {corner}, {values['bubble_cycles']:g} cycles hold codes that are not "
-                            "thermometer codes")
+            cycles = values["bubble_cycles"]
+            failures.append(f"At {corner}, {cycles:g} {'cycle holds a code' if cycles == 1 else 'cycles hold codes'} "
+                            f"that {'is' if cycles == 1 else 'are'} not {'a thermometer code' if cycles == 1 else 'thermometer codes'}")
 
     text += ["", "## 4. Failures", ""]
     text += [f"- {failure}" for failure in failures] or ["Every window met the aim at every corner, with no "

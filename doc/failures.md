@@ -127,7 +127,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 
 ## 8. Open failures
 
-These are still open and stand in signoff/pending, except the layout couplings, the store settling and the overload run's latch, which no row reads and which are kept here only.
+These are still open and stand in signoff/pending, except the layout couplings, the store settling and the late latch changes of the hold and overload runs, which no row reads and which are kept here only.
 
 | Failure | What is known | Next step |
 |---|---|---|
@@ -135,7 +135,7 @@ These are still open and stand in signoff/pending, except the layout couplings, 
 | Trim steps at the major carries of 0.007% of Iu at tt, 0.014% at ss_cold and below zero at ff_hot | The series trim stacks carry more than 1/N of a unit, so the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 against 1, 2, 4, 8 and 16, and the trim range at tt is 3.95% against 4.65%. The trim residual still meets its row (worst 0.201% at ff_hot sample 7, signoff sim of the cal bench on commit ba353ee, extracted array, section 4), and the array's trim-step row, which takes each bit's step as one LSB, reads 0.11% to 0.17% | Size the stacks so that each bit carries its binary share, then redraw the array |
 | Couplings in the drawn array | Each cell's q track runs beside the ncas track and couples 18.2 fF to it, 132.7 fF of switching nodes against 458 fF of wiring on ncas. Toggling cell 0 every cycle at tt kicks ncas by +53 and -45 mV at its edges, which moves each other cell's charge by 0.24% of Iu times the period in the sign of the edge, and cell 0's own by +1.14% in the cycle it joins outp and -1.30% in the cycle it joins outn (ff_hot +1.22% and -1.37%). Over a pair of cycles the charge is kept within 0.01%, so this is a charge moved by every change and not a gain error. With the q to ncas capacitors moved to vss the neighbours move 0.04% and cell 0 about 0.95%, which fits the 4.4 fF from its q_bar to its own trim4 node. Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells (transient deck of the extracted array at tt and ff_hot with cell 0 toggling, outputs at 1.05 V, signoff sim). Whether this activity-dependent charge moves the mean codes has not been tested | Route q away from ncas or shield it, decouple ncas, and even out the trim wiring |
 | Store settling of 0.068% at ss_cold on the extracted array | The copier bench's store from a bus left 0.28 V away settles to 0.0099%, 0.068% and 0.0023% at tt, ss_cold and ff_hot with the park replica and the en-gated selects (signoff sim of the copier bench on commit eb95ad4, extracted array), against the 0.03% that review case 2.2 allows; before the park replica it read 0.048% from 0.41 V away. The crossing corners read 0.0068% to 0.068%, with 0.034% at ss_cold and low passives (doc/crossings.md). No row reads it, and the trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
-| A latch output between levels in the overload run | The overload run of sample 2 at tt, bounded at 50 ns, stopped on a latch output between levels at cycle 209, the failure that the dc bench's 12.5 ns bound ended there (section 2). The ramp and start-up benches, at 50 ns, read no late change and no bubble on this circuit (signoff sim on commit 1c0aaca), and no row reads the overload run | Bound the overload deck at 12.5 ns as the dc bench and rerun sample 2 |
+| Latch outputs that move between clock edges in the hold and overload runs | Both decks bound their step at 50 ns. The hold record keeps 7 late changes and one cycle that is not a thermometer code at tt, 4 late changes at ff_hot and none at ss_cold, the latest at 0.873 of the period, while every one of its 54 windows lies within 0.287% of full scale (make hold on the circuit of commit 0fcd62c, 6776 to 7388 s of CPU a run, doc/hold.md). The overload run of sample 2 at tt stopped on a latch output between levels at cycle 209. These are the flips that the dc bench's 12.5 ns bound ended there (section 2). The ramp and start-up benches, at 50 ns, read none on this circuit (signoff sim on commit 1c0aaca), and no row reads the hold or overload runs | Bound the hold and overload decks at 12.5 ns as the dc bench, at about 1.2 to 1.5 times their CPU, and rerun them |
 
 ## 9. Loop filter
 

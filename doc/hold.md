@@ -8,9 +8,9 @@ The runs of the hold bench, the whole modulator at mid-scale trim, are listed in
 
 | Corner | Conditions | Folder | Netlist | CPU |
 |---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C | build/hold/spec/hold/tt | schematic blocks (bias_gen, integ1, integ2, d2s, trim_comparator, detector, clock_phases, latch) with unit_array extracted by Magic | 4054 s |
-| ss_cold | ss, 1.7 V, 0 C, res high, cap high | build/hold/spec/hold/ss_cold | schematic blocks (bias_gen, integ1, integ2, d2s, trim_comparator, detector, clock_phases, latch) with unit_array extracted by Magic | 4505 s |
-| ff_hot | ff, 1.9 V, 70 C, res low, cap low | build/hold/spec/hold/ff_hot | schematic blocks (bias_gen, integ1, integ2, d2s, trim_comparator, detector, clock_phases, latch) with unit_array extracted by Magic | 4334 s |
+| tt | tt, 1.8 V, 27 C | build/hold/spec/hold/tt | schematic blocks (bias_gen, integ1, integ2, d2s, trim_comparator, detector, clock_phases, latch) with unit_array extracted by Magic | 6776 s |
+| ss_cold | ss, 1.7 V, 0 C, res high, cap high | build/hold/spec/hold/ss_cold | schematic blocks (bias_gen, integ1, integ2, d2s, trim_comparator, detector, clock_phases, latch) with unit_array extracted by Magic | 7388 s |
+| ff_hot | ff, 1.9 V, 70 C, res low, cap low | build/hold/spec/hold/ff_hot | schematic blocks (bias_gen, integ1, integ2, d2s, trim_comparator, detector, clock_phases, latch) with unit_array extracted by Magic | 7112 s |
 
 ## 2. Windows
 
@@ -21,21 +21,21 @@ Each level is reached by an 8-cycle ramp, settled 8 cycles and held for 3 succes
 | 1.5 | 0 | 0 | 0.064 | 0.159 | 0.175 |
 | 1.5 | 0 | 1 | 0.064 | 0.048 | 0.287 |
 | 1.5 | 0 | 2 | 0.064 | 0.159 | 0.287 |
-| 0 | 1.5 | 0 | 0.000 | 0.112 | 0.000 |
+| 0 | 1.5 | 0 | 0.112 | 0.000 | 0.112 |
 | 0 | 1.5 | 1 | 0.112 | 0.112 | 0.112 |
-| 0 | 1.5 | 2 | 0.000 | 0.000 | 0.000 |
+| 0 | 1.5 | 2 | 0.000 | 0.000 | 0.112 |
 | -1.5 | 0 | 0 | 0.048 | 0.271 | 0.175 |
-| -1.5 | 0 | 1 | 0.048 | 0.159 | 0.287 |
+| -1.5 | 0 | 1 | 0.064 | 0.159 | 0.175 |
 | -1.5 | 0 | 2 | 0.048 | 0.271 | 0.175 |
-| 0.7 | -1.5 | 0 | 0.037 | 0.037 | 0.186 |
-| 0.7 | -1.5 | 1 | 0.186 | 0.037 | 0.074 |
+| 0.7 | -1.5 | 0 | 0.074 | 0.037 | 0.186 |
+| 0.7 | -1.5 | 1 | 0.074 | 0.037 | 0.186 |
 | 0.7 | -1.5 | 2 | 0.037 | 0.037 | 0.074 |
-| -0.9 | 0.7 | 0 | 0.016 | 0.096 | 0.239 |
+| -0.9 | 0.7 | 0 | 0.016 | 0.096 | 0.128 |
 | -0.9 | 0.7 | 1 | 0.096 | 0.207 | 0.016 |
-| -0.9 | 0.7 | 2 | 0.096 | 0.207 | 0.128 |
-| 0 | -0.9 | 0 | 0.000 | 0.000 | 0.112 |
-| 0 | -0.9 | 1 | 0.000 | 0.112 | 0.112 |
-| 0 | -0.9 | 2 | 0.112 | 0.000 | 0.112 |
+| -0.9 | 0.7 | 2 | 0.016 | 0.096 | 0.128 |
+| 0 | -0.9 | 0 | 0.223 | 0.112 | 0.112 |
+| 0 | -0.9 | 1 | 0.000 | 0.000 | 0.112 |
+| 0 | -0.9 | 2 | 0.000 | 0.112 | 0.112 |
 
 ## 3. Latch changes
 
@@ -43,12 +43,12 @@ The latch output changes inside the windows that fall outside the first fifth of
 
 | Corner | Worst error, % FS | Mid-cycle changes | Largest phase | Non-thermometer cycles |
 |---|---|---|---|---|
-| tt | 0.186 | 0 | 0.002 | 0 |
-| ss_cold | 0.271 | 1 | 0.781 | 0 |
-| ff_hot | 0.287 | 6 | 0.797 | 1 |
+| tt | 0.223 | 7 | 0.839 | 1 |
+| ss_cold | 0.271 | 0 | 0.003 | 0 |
+| ff_hot | 0.287 | 4 | 0.873 | 0 |
 
 ## 4. Failures
 
-- At ss_cold, 1 latch output changes fall between clock edges, the latest at 0.781 of the period
-- At ff_hot, 6 latch output changes fall between clock edges, the latest at 0.797 of the period
-- At ff_hot, 1 cycles hold codes that are not thermometer codes
+- At tt, 7 latch output changes fall between clock edges, the latest at 0.839 of the period
+- At tt, 1 cycle holds a code that is not a thermometer code
+- At ff_hot, 4 latch output changes fall between clock edges, the latest at 0.873 of the period
