@@ -793,12 +793,7 @@ in the README, the others from the signoff sim run or probe deck they name.
        they were before the integrators were redrawn.
      - Medium
      - The patch is rewritten against the present integ1.
-     - signoff run --only faults on commit cd2bbd4: the patched model
-       bench fitted integ1's leak pole at 2806 Hz at tt sample 1, outside
-       the model's range of 0 to 1600 Hz, and gave no SNDR in any of its
-       nine runs, so spec:sndr fails on the fault as declared. That check
-       ended on signoff's 60 minute limit for its own clean run, which
-       shared the cores with seven other runs. CI.
+     - Row 6.19.
    * - 6.17
      - The dc bench at its 25 ns bound kept one latch output change between
        clock edges at tt, which also read as a bubble, and one at ff_hot
@@ -823,3 +818,17 @@ in the README, the others from the signoff sim run or probe deck they name.
        scale at tt, ss_cold and ff_hot. At its 50 ns bound the record
        keeps 7 late latch changes and one bubble at tt and 4 late changes
        at ff_hot, which no row reads (doc/failures.md, section 8).
+   * - 6.19
+     - The rewritten small_integ1_capacitor was not caught in the CI run of
+       commit cd2bbd4: spec:sndr gave no value in its nine runs, since
+       the model bench refuses integ1's fitted leak pole of 2806 Hz, and a
+       run with no value is an error, not a fail.
+     - Medium
+     - The fault declares spec:integrator_stability, the row its pole
+       truly breaks. A new circuit fault, crossed_integ1_outputs, moves
+       the model's SNDR with both leak poles inside the row's range.
+     - signoff sim of the integ bench on a copy with the capacitor patch:
+       integ1's pole at 2116, 2380 and 1794 Hz at tt, ss_cold and ff_hot.
+       signoff sim of the model bench on a copy with the crossed outputs:
+       SNDR -12.6 dB in all nine runs, poles 511 to 1154 Hz. CI.
+       doc/failures.md, section 5.

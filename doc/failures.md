@@ -94,7 +94,8 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | The start-up bench took a third more timepoints a cycle than the dc bench | Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, and the trim search is co-simulated | The start-up and cal benches set xtrtol to 7, as the dc bench runs; 150 against 204 timepoints a cycle in reset, and 389 against 535 s of CPU for the cal bench at ss_cold sample 7 with the same codes |
 | The cal bench took 678 s of CPU at tt against 430 s | A digital OR of the logic's cal and a start pulse, which held the array's cal high from the operating point, slowed the whole transient | A line of the bench's own, high from the operating point and falling at done's clock edge |
 | Probe decks drew a mismatch unlike signoff's and ran on several threads, and two were ended by the kernel for memory | They ran without the project's ngspice settings, and each whole-modulator copy held 1.1 GB | Probes read the settings that signoff writes, one thread each |
-| The planted fault small_integ1_capacitor could not be applied in the CI run of commit 7852039 | Its patch still named integ1's capacitors at 52.4 um, as they were before the integrators were redrawn at 46.87 um | The patch is rewritten against the present integ1. Under it the model bench fits integ1's leak pole at 2806 Hz at tt sample 1 and gives no SNDR in its nine runs, so spec:sndr fails as declared (signoff run --only faults on commit cd2bbd4, whose own clean run ended on signoff's 60 minute limit with seven other runs on the cores) |
+| The planted fault small_integ1_capacitor could not be applied in the CI run of commit 7852039 | Its patch still named integ1's capacitors at 52.4 um, as they were before the integrators were redrawn at 46.87 um | The patch is rewritten against the present integ1 |
+| The rewritten small_integ1_capacitor was not caught: the CI run of commit cd2bbd4 with the same patch ended SIGNOFF FAIL, faults 2 of 3, since spec:sndr gave no value in any of its nine runs, which is an error and not a fail | The model bench refuses a fitted leak pole outside the integrator rows' 0 to 1600 Hz, and with a hundredth of the capacitance integ1's pole lies at 2806 Hz at tt sample 1. Capacitors at a half, a quarter and a tenth of their area did not help: at a half the poles stayed within range and the model's SNDR rose to 80.2 to 82.5 dB, at a quarter and a tenth the model refused the poles at 1717 to 2895 Hz (model bench at tt, ss_cold and ff_hot, three samples each, signoff sim on patched copies) | The fault now declares spec:integrator_stability, which it turns from pass to fail: the integ bench reads integ1's pole at 2116, 2380 and 1794 Hz at tt, ss_cold and ff_hot (signoff sim on a patched copy). The model's figure is moved by a new circuit fault, crossed_integ1_outputs, whose feed-forward pair drains into the wrong lines: the model's SNDR falls to -12.6 dB at all nine runs while both leak poles stay within 511 to 1154 Hz (signoff sim of the model bench on a patched copy). A reference mirror drawn at a decimal slip of its width is below the kit's 0.42 um and was not tried further |
 
 ## 6. Unit array layout
 
