@@ -830,5 +830,16 @@ in the README, the others from the signoff sim run or probe deck they name.
      - signoff sim of the integ bench on a copy with the capacitor patch:
        integ1's pole at 2116, 2380 and 1794 Hz at tt, ss_cold and ff_hot.
        signoff sim of the model bench on a copy with the crossed outputs:
-       SNDR -12.6 dB in all nine runs, poles 511 to 1154 Hz. CI.
-       doc/failures.md, section 5.
+       SNDR -12.6 dB in all nine runs, poles 511 to 1154 Hz. CI of commit
+       b3a5e69: faults 4 of 4 caught. doc/failures.md, section 5.
+   * - 6.20
+     - The CI run of commit b3a5e69 took 617.6 core-minutes of ngspice CPU
+       and 104 minutes on eight cores, against 349 and 59 for commit
+       cd2bbd4, which leaves 16 minutes inside CI's 120. The slowest dc
+       run took 67 minutes, just over a third of its time-out.
+     - High
+     - None yet. The dc bench's 12.5 ns bound (row 6.17) and the cal
+       bench's gear integration (row 6.15) made most of the rise, and
+       both cure false decisions, so neither was eased.
+     - CI of commit b3a5e69. ci_cpu_budget, signoff/pending.
+       doc/failures.md, section 8.

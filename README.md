@@ -48,7 +48,7 @@ The drawn unit array is shown below (565 by 471 um). Each row holds one half of 
 
 ## 2. Results
 
-The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit 7852039 with an empty HOME, which ran `signoff run` on both configurations. The drawn array ended SIGNOFF PASS. The modulator ended SIGNOFF FAIL, for two items that were not in `signoff/pending`: the unit current error after trim read 1.109% at ff_hot sample 7 and 1.049% at sample 8 against 0.3%, and the planted fault small_integ1_capacitor could not be applied, since its patch still named integ1's capacitors as they were before the integrators were redrawn. Its other two failing rows, dc_thermometer and dc_mid_cycle, are listed in `signoff/pending`. The commits after 7852039 add the trim residual to `signoff/pending` with no attempt made yet, rewrite the fault's patch against the present integ1 (it applies with patch --dry-run; a faults run on it was stopped by its own 15 minute limit before a verdict, so whether the model bench catches it is not known), rerun the crossings and regenerate the documents. The whole of .ci/run was not rerun on them, so no CI run of the present commit has ended OPEN or PASS.
+The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit b3a5e69 with an empty HOME, which ran `signoff run` on both configurations. The modulator and the drawn array each ended SIGNOFF PASS, with every row of the specification and of the project met at every corner and sample and all planted faults caught. The items that stay open are listed in `signoff/pending`: CI's own budget, the dc bench's check at half its step bound, which has not been run, and the trim steps at the major carries.
 
 Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. The rows and their worst figures are listed in the following table.
 
@@ -60,8 +60,8 @@ Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 
 | First window after supply ramp, reset and calibration | at most 1 | 0.11 | % FS | tt | transistors | met |
 | Each window of a slow ramp, typical | at most 1 | 0.074 | % FS | tt | transistors | met |
 | Leak pole of each integrator, nominal devices | 0 to 1600 | 717.1 to 919.8 | Hz | all corners | schematic | met |
-| Unit current error after trim, 8 samples | at most 0.3 | 1.109 | % | ff_hot sample 7 | transistors | missed at ff_hot samples 7 and 8, in pending |
-| Unit current error before trim, 8 samples | reported | 0.30 to 0.73 | % | all corners | transistors | measured |
+| Unit current error after trim, 8 samples | at most 0.3 | 0.201 | % | ff_hot sample 7 | transistors | met |
+| Unit current error before trim, 8 samples | reported | 0.298 to 0.726 | % | all corners | transistors | measured |
 | Latch decision 250 ns after a 50 nA step | at least 1 | 1 | | all corners | schematic | met |
 | Input-referred noise, 1 Hz to 2 kHz, estimate from .noise | at most 200 | 103.1 | pA rms | tt | schematic | met |
 | Peak SNDR after calibration, 3 samples | at least 66 | 77.44 | dB | ff_hot sample 1 | model | met |
@@ -76,9 +76,9 @@ The project's own rows are listed in the following table.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Non-thermometer cycles in the dc windows | at most 0 | 1 | tt (ss_cold and ff_hot 0) | missed, in pending |
+| Non-thermometer cycles in the dc windows | at most 0 | 0 | all corners | met |
 | Non-thermometer cycles in the ramp and first start-up windows | at most 0 | 0 | all corners | met |
-| Latch changes between clock edges in the dc windows | at most 0 | 1 | tt and ff_hot (ss_cold 0) | missed, in pending |
+| Latch changes between clock edges in the dc windows | at most 0 | 0 | all corners | met |
 | Latch changes between clock edges in the ramp and first start-up windows | at most 0 | 0 | all corners | met |
 | Flash outputs after a decision made while the clock is high (race case) | at least 1 | 1 | all corners | met |
 | Latch holds with its data at the falling edge | at least 1 | 1 | all corners | met |
@@ -88,26 +88,27 @@ The project's own rows are listed in the following table.
 | Leak pole of each integrator under mismatch, 8 samples | 0 to 1600 Hz | 511.1 to 1128.9 Hz | all corners | met |
 | SNDR with the worst aligned residual pattern | at least 66 dB | 70.74 dB | ss_cold sample 3 | met |
 
-Reset is released 31.5 us after the supply ramp, where it was held 400 us, since a power-up boost in the array carries ntrim while cal is high. Every trim bit's step of the extracted array lies within 0.1% to 0.2% of Iu, with zero DRC errors and an LVS match. The figure of merit, SNDR + 10 log10(bandwidth / power), is 153.4 dB at the worst SNDR (model) and the power of the same corner (transistors). Of the planted faults, the detector follower at its first short length (latch decision), the comparator read with the wrong polarity (logic bench) and a trim wire on the wrong bit in the layout (LVS) were caught in CI. integ1's capacitors drawn at a hundredth of their area (model SNDR) could not be applied in CI, as stated above.
+Reset is released 31.5 us after the supply ramp, where it was held 400 us, since a power-up boost in the array carries ntrim while cal is high. Every trim bit's step of the extracted array lies within 0.1% to 0.2% of Iu, with zero DRC errors and an LVS match. The figure of merit, SNDR + 10 log10(bandwidth / power), is 153.4 dB at the worst SNDR (model) and the power of the same corner (transistors). All five planted faults were caught in CI: the detector follower at its first short length (latch decision), integ1's capacitors drawn at a hundredth of their area (leak pole of each integrator), integ1's outputs to d2s crossed (model SNDR), the comparator read with the wrong polarity (logic bench) and a trim wire on the wrong bit in the layout (LVS). The capacitor fault was declared against the model's SNDR until this run, where the model's refusal of a leak pole outside 0 to 1600 Hz made it an error and not a fail (doc/failures.md, section 5).
 
-The late latch changes that remain in the dc bench are a latch's state moved inside one long solver step with its slave shut, and at tt it reads as one cycle that is not a thermometer code (doc/failures.md, section 2). `make hold` holds six levels for three windows each, and every window lay within 0.064%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot (doc/hold.md, signoff sim runs outside CI, schematic with the extracted array), on a circuit before the power-up boost, the copier's park replica and the integrators' length ratio. It was not rerun on this one.
+The dc bench bounds its step at 12.5 ns, where the master's decision and the shut slave's flip fall in separate steps, and no late latch change or bubble is left in its windows (doc/failures.md, section 2). `make hold` holds six levels for three windows each, and every one of its 54 windows lay within 0.064%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot (doc/hold.md, make hold on the circuit of commit 0fcd62c, outside CI, schematic with the extracted array). At its own 50 ns bound that record keeps 7 late latch changes and one bubble at tt and 4 late changes at ff_hot, which no row reads (doc/failures.md, section 8).
 
-The CI run took 411 core-minutes of ngspice CPU over 137 runs (424 for every process) and 70 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`, and against 381 core-minutes and 61 minutes in the run of commit 1876dcc. The start-up runs fell from up to 2638 s each to up to 1901 s, and the array's added devices raised every other loop run by about a quarter. Every run ended within a third of its time-out. The CPU of each bench, summed over its runs from ngspice's own count with the other runs beside it, is listed in the following table.
+The CI run took 617.6 core-minutes of ngspice CPU over 185 runs (638.1 for every process) and 104 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`, and against 349 core-minutes and 59 minutes in the CI run of commit cd2bbd4. The dc bench's 12.5 ns bound and the cal bench's gear integration made most of the rise. The slowest dc run took 4049 s of CPU and 67 minutes, just over a third of its 200 minute time-out, and every other run ended within a third of its time-out. The CPU of each bench, summed over its runs from ngspice's own count with the other runs beside it, is listed in the following table.
 
 | Bench | Runs | CPU, sum | CPU, slowest run |
 |---|---|---|---|
-| dc | 3 | 6645 s | 2397 s |
-| startup | 3 | 5402 s | 1901 s |
-| cal | 24 | 4099 s | 224 s |
-| agree (ngspice runs inside it) | 18 | 3970 s | 1266 s |
-| ramp | 1 | 1366 s | 1366 s |
-| model (ngspice runs inside it, fault reruns included) | 45 | 969 s | 46 s |
-| power | 3 | 950 s | 339 s |
-| latch (fault reruns included) | 6 | 872 s | 173 s |
+| dc | 3 | 11269 s | 4049 s |
+| cal | 24 | 7422 s | 368 s |
+| startup | 3 | 6628 s | 2263 s |
+| agree (ngspice runs inside it) | 18 | 4767 s | 1500 s |
+| model (ngspice runs inside it, fault reruns included) | 90 | 2348 s | 52 s |
+| ramp | 1 | 1727 s | 1727 s |
+| power | 3 | 1354 s | 478 s |
+| latch (fault reruns included) | 6 | 1027 s | 190 s |
+| integ (fault reruns included) | 30 | 377 s | 19 s |
 
 The datasheet, `doc/datasheet.md`, is generated from this run with its plots, the model's output spectrum at the worst corner, mean code against input from the transistors, and the unit currents before and after trim.
 
-The crossing-corner runs of `make crossings` are in `doc/crossings.md`, made on the circuit of this commit's cells. Every block row is met at every crossing. The dc bench at ff, 1.7 V, 70 C meets every row, and at tt it shows the same late change and bubble as CI. The overload record, `doc/overload.md`, recovers in 16 cycles at tt sample 1, made before the boost pole was resplit, which is switched out in conversion.
+The crossing-corner runs of `make crossings` are in `doc/crossings.md`, made on the circuit of commit 1c0aaca with the dc bench's earlier 25 ns bound. Every block row is met at every crossing. The dc bench at ff, 1.7 V, 70 C meets every row, and at tt at 25 ns it shows one late change and one bubble, which the 12.5 ns bound of CI does not. The overload record, `doc/overload.md`, recovers in 16 cycles at tt sample 1, made before the boost pole was resplit, which is switched out in conversion.
 
 ## 3. Use
 
