@@ -57,8 +57,9 @@ ccmp       cmp      0      5f
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor) v(inp) v(inn) v(xcore.a2p) v(xcore.a2n)
 
-* Bound the step at 50 ns, as in the hold deck
-tran 244.140625n 590.625u 0 50n
+* Bound the step at 12.5 ns, as in the dc deck. At 50 ns sample 2 at tt
+* stopped on a latch output left between levels at cycle 209
+tran 244.140625n 590.625u 0 12.5n
 
 * Latch outputs at their own timepoints
 set wr_singlescale
