@@ -108,7 +108,7 @@ The CI run took 617.6 core-minutes of ngspice CPU over 185 runs (638.1 for every
 
 The datasheet, `doc/datasheet.md`, is generated from this run with its plots, the model's output spectrum at the worst corner, mean code against input from the transistors, and the unit currents before and after trim.
 
-The crossing-corner runs of `make crossings` are in `doc/crossings.md`, made on the circuit of commit 1c0aaca with the dc bench's earlier 25 ns bound. Every block row is met at every crossing. The dc bench at ff, 1.7 V, 70 C meets every row, and at tt at 25 ns it shows one late change and one bubble, which the 12.5 ns bound of CI does not. The overload record, `doc/overload.md`, recovers in 16 cycles at tt sample 1, made before the boost pole was resplit, which is switched out in conversion.
+The crossing-corner runs of `make crossings` are in `doc/crossings.md`, made on commit 380fe60 with the dc bench's 12.5 ns bound (the circuit of commit 1c0aaca, outside CI, schematic with the extracted array). Every row is met at every crossing, and the dc bench at ff, 1.7 V, 70 C and at tt shows no bubble and no late change. Its bound halved to 6.25 ns at tt moves the +2 uA window by one code in 128, 0.111% of full scale against the step-bound check's 0.05%, and leaves the other four identical (`dc_step_bound_check` in `signoff/pending`). The overload record, `doc/overload.md`, recovers in 16 cycles at tt samples 1 and 2 with no bubble and no late change (make overload on commit ba985ee, with the deck's step bounded at 12.5 ns).
 
 ## 3. Use
 

@@ -67,21 +67,21 @@ Each row that reads a figure of these benches is shown in the following table wi
 | full_scale_stability | dc | ff_hot_low_supply | schematic | 0.30825 | at most 1 % FS | met on the schematic |  |
 | dc_thermometer | dc | ff_hot_low_supply | schematic | 0 | at most 0 | met on the schematic |  |
 | dc_mid_cycle | dc | ff_hot_low_supply | schematic | 0 | at most 0 | met on the schematic |  |
-| mean_code | dc | tt | schematic | 0.11161 | at most 1 % FS | met on the schematic |  |
-| full_scale_stability | dc | tt | schematic | 0.085034 | at most 1 % FS | met on the schematic |  |
-| dc_thermometer | dc | tt | schematic | 1 | at most 0 | missed on the schematic |  |
-| dc_mid_cycle | dc | tt | schematic | 1 | at most 0 | missed on the schematic |  |
+| mean_code | dc | tt | schematic | 0.063775 | at most 1 % FS | met on the schematic |  |
+| full_scale_stability | dc | tt | schematic | 0.026573 | at most 1 % FS | met on the schematic |  |
+| dc_thermometer | dc | tt | schematic | 0 | at most 0 | met on the schematic |  |
+| dc_mid_cycle | dc | tt | schematic | 0 | at most 0 | met on the schematic |  |
 | mean_code_half_step | dc_half_step | tt | schematic | 0.063775 | at most 1 % FS | met on the schematic |  |
-| full_scale_stability_half_step | dc_half_step | tt | schematic | 0.026573 | at most 1 % FS | met on the schematic |  |
+| full_scale_stability_half_step | dc_half_step | tt | schematic | 0.085034 | at most 1 % FS | met on the schematic |  |
 | dc_thermometer_half_step | dc_half_step | tt | schematic | 0 | at most 0 | met on the schematic |  |
 
 ## 3. Step bound
 
-The dc bench at tt was run with its step bound and with half of it. Each mean code of the second run differs from the first as in the following table, and the largest difference (0.111% of full scale, mean_code_0ua) is outside 0.05% of full scale.
+The dc bench at tt was run with its step bound and with half of it. Each mean code of the second run differs from the first as in the following table, and the largest difference (0.111% of full scale, mean_code_plus_2ua) is outside 0.05% of full scale.
 
 | Mean code | Difference (% of full scale) |
 |---|---|
-| mean_code_0ua | 0.111 |
+| mean_code_0ua | 0.000 |
 | mean_code_minus_1p5ua | 0.000 |
 | mean_code_minus_2ua | 0.000 |
 | mean_code_plus_1p5ua | 0.000 |
@@ -93,30 +93,30 @@ Each run of signoff sim and every figure that it printed are listed in the follo
 
 | Bench | Corner | Netlist | Outcome | Figures |
 |---|---|---|---|---|
-| bias | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | nb_v_op 0.73941, nbc_v_op 0.98502, pb_v_op 0.92115, pbc_v_op 0.57931, iu_feed_v_op 0.74526, iu_feed_na_op 999.8, kick_gate_mv 0.00065723, ncas_v_op 1.0796, ntrim_v_op 0.47165, nb_v_ramp_1u 0.73941, nbc_v_ramp_1u 0.98502, pb_v_ramp_1u 0.92115, pbc_v_ramp_1u 0.57931, iu_feed_v_ramp_1u 0.74526, iu_feed_na_ramp_1u 999.82, settle_us_ramp_1u 11.965, ntrim_settled 0.47119 to 0.47131, ntrim_settle_mv_ramp_1u -0.3413, ncas_mv_from_op_ramp_1u -0.0034712, ntrim_mv_from_op_ramp_1u -0.44769, nb_v_ramp_1m 0.73941, nbc_v_ramp_1m 0.98502, pb_v_ramp_1m 0.92115, pbc_v_ramp_1m 0.57931, iu_feed_v_ramp_1m 0.74526, iu_feed_na_ramp_1m 999.8, settle_us_ramp_1m 0, ntrim_settle_mv_ramp_1m -0.458, ncas_mv_from_op_ramp_1m -0.0037184, ntrim_mv_from_op_ramp_1m -0.45803, ntrim_held 0.47119, ntrim_held_mv -0.4582, ntrim_release_high_mv 0.0797, ntrim_release_low_mv -1.3014, ntrim_release_mv 1.3014, ntrim_settle_mv 0.458, iu_feed_spread_pct 0.0020004, startup_disagreement_mv 0, cpu_seconds 3.9967, and 2 that signoff derived, in its log |
-| latch | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | vtrip 0.78903, vrest_a 0.80332, vrest_b 0.82894, tcross_a 7.7481e-06, tcross_b 1.1604e-05, q_a 1.7049e-07, qb_a 1.7, q_b 1.7, qb_b 1.7282e-07, q_hold_a 1.7, q_hold_b 6.0276e-09, tq_b 1.1823e-05, correct 1, edge_rise_most 4.8438e-05, edge_fall_least 1.6998, edge_before 4.3036e-09, edge_hold_a 4.1779e-09 to 4.1815e-09, edge_take_a 1.7, edge_hold_b 1.7, edge_take_b 2.533e-08, falling_edge_hold 1, falling_edge_glitch_mv 0.193, rest_voltage_mv 39.903, crossing_ns 85.598, clock_to_q_ns 2.07, cpu_seconds 221.5, race_changes 16, race_late_changes 0, race_latest_phase 0.00095636, race_q_qb_skew_ns 0.17772, race_hold 1 |
-| integ | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -208.47, integ1_leak_pole_hz 919.76, integ2_leak_pole_hz 717.06, leak_pole_hz 717.06 to 919.76, cpu_seconds 50.778 |
-| noise | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -208.47, input_noise_pa 106.46, cpu_seconds 4.624 |
-| copier | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | cmp0 1.1674e-08, sensed0 0.80188, cmp1 1.7, sensed1 0.58629, cmp2 1.7, sensed2 0.45715, cmp3 1.1674e-08, sensed3 0.6641, cmp4 1.7, sensed4 0.60913, cmp5 1.7, sensed5 0.61171, cmp6 1.7, sensed6 0.61162, cell1 -4.1685e-07, cell3 -4.1689e-07, copier_end1 4.1667e-07, reference_end1 -4.1696e-07, bus_left1 0.82053, bus_stored1 0.5365, copier_end3 4.1721e-07, reference_end3 -4.1698e-07, bus_left3 0.31712, bus_stored3 0.53548, supply 1.7, decisions_correct 4, store_settle_pct 0.067809, skew_shift_na 0.0012792, bus_start_away_v 0.28403, reference_na 416.96, cpu_seconds 38.807 |
-| power | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | supply_avg 4.5616e-05, power_uw 45.616, cpu_seconds 381.72 |
-| bias | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | nb_v_op 0.68159, nbc_v_op 0.90895, pb_v_op 1.1769, pbc_v_op 0.80086, iu_feed_v_op 0.69152, iu_feed_na_op 1002.7, kick_gate_mv 0.033547, ncas_v_op 1.0717, ntrim_v_op 0.37339, nb_v_ramp_1u 0.68159, nbc_v_ramp_1u 0.90895, pb_v_ramp_1u 1.1769, pbc_v_ramp_1u 0.80086, iu_feed_v_ramp_1u 0.69152, iu_feed_na_ramp_1u 1002.9, settle_us_ramp_1u 12.525, ntrim_settled 0.37288, ntrim_settle_mv_ramp_1u -0.506, ncas_mv_from_op_ramp_1u 0.0018934, ntrim_mv_from_op_ramp_1u -0.49907, nb_v_ramp_1m 0.68159, nbc_v_ramp_1m 0.90895, pb_v_ramp_1m 1.1769, pbc_v_ramp_1m 0.80086, iu_feed_v_ramp_1m 0.69152, iu_feed_na_ramp_1m 1002.7, settle_us_ramp_1m 0, ntrim_settle_mv_ramp_1m -0.509, ncas_mv_from_op_ramp_1m 0.0019822, ntrim_mv_from_op_ramp_1m -0.50899, ntrim_held 0.37288, ntrim_held_mv -0.509, ntrim_release_high_mv 0.1321, ntrim_release_low_mv -0.8928, ntrim_release_mv 0.8928, ntrim_settle_mv 0.509, iu_feed_spread_pct 0.014958, startup_disagreement_mv 0, cpu_seconds 6.8706, and 2 that signoff derived, in its log |
-| latch | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | vtrip 0.97972, vrest_a 0.99343, vrest_b 1.0147, tcross_a 7.7687e-06, tcross_b 1.1627e-05, q_a 2.7086e-05, qb_a 1.7, q_b 1.7, qb_b 2.6956e-05, q_hold_a 1.7, q_hold_b 2.7079e-05, tq_b 1.1822e-05, correct 1, edge_rise_most 0.00011091, edge_fall_least 1.6998, edge_before 2.7081e-05, edge_hold_a 2.7083e-05, edge_take_a 1.7, edge_hold_b 1.7, edge_take_b 2.7069e-05, falling_edge_hold 1, falling_edge_glitch_mv 0.174, rest_voltage_mv 34.964, crossing_ns 106.23, clock_to_q_ns 0.92, cpu_seconds 164.41, race_changes 16, race_late_changes 0, race_latest_phase 0.00031413, race_q_qb_skew_ns 0.070149, race_hold 1 |
-| integ | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -211.68, integ1_leak_pole_hz 864.4, integ2_leak_pole_hz 809.61, leak_pole_hz 809.61 to 864.4, cpu_seconds 29.383 |
-| noise | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -211.68, input_noise_pa 99.696, cpu_seconds 5.3007 |
-| copier | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | cmp0 2.8059e-05, sensed0 0.75553, cmp1 1.7, sensed1 0.49392, cmp2 1.7, sensed2 0.25364, cmp3 2.8059e-05, sensed3 0.55961, cmp4 1.7, sensed4 0.50858, cmp5 1.7, sensed5 0.50829, cmp6 1.7, sensed6 0.50819, cell1 -4.2362e-07, cell3 -4.2306e-07, copier_end1 4.2341e-07, reference_end1 -4.2342e-07, bus_left1 1.2577, bus_stored1 0.93512, copier_end3 4.2343e-07, reference_end3 -4.2339e-07, bus_left3 0.52949, bus_stored3 0.9351, supply 1.7, decisions_correct 4, store_settle_pct 0.0078095, skew_shift_na 0.0032884, bus_start_away_v 0.40561, reference_na 423.42, cpu_seconds 24.917 |
-| power | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | supply_avg 4.8693e-05, power_uw 48.693, cpu_seconds 580.6 |
-| bias | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | nb_v_op 0.73941, nbc_v_op 0.98502, pb_v_op 0.92115, pbc_v_op 0.57931, iu_feed_v_op 0.74526, iu_feed_na_op 999.8, kick_gate_mv 0.00065723, ncas_v_op 1.0796, ntrim_v_op 0.47165, nb_v_ramp_1u 0.73941, nbc_v_ramp_1u 0.98502, pb_v_ramp_1u 0.92115, pbc_v_ramp_1u 0.57931, iu_feed_v_ramp_1u 0.74526, iu_feed_na_ramp_1u 999.82, settle_us_ramp_1u 12.115, ntrim_settled 0.47119 to 0.47127, ntrim_settle_mv_ramp_1u -0.3763, ncas_mv_from_op_ramp_1u -0.0041429, ntrim_mv_from_op_ramp_1u -0.45104, nb_v_ramp_1m 0.73941, nbc_v_ramp_1m 0.98502, pb_v_ramp_1m 0.92115, pbc_v_ramp_1m 0.57931, iu_feed_v_ramp_1m 0.74526, iu_feed_na_ramp_1m 999.8, settle_us_ramp_1m 0, ntrim_settle_mv_ramp_1m -0.458, ncas_mv_from_op_ramp_1m -0.0037182, ntrim_mv_from_op_ramp_1m -0.45806, ntrim_held 0.47119, ntrim_held_mv -0.4582, ntrim_release_high_mv 0.5174, ntrim_release_low_mv -0.9569, ntrim_release_mv 0.9569, ntrim_settle_mv 0.458, iu_feed_spread_pct 0.0021004, startup_disagreement_mv 0, cpu_seconds 5.1667, and 2 that signoff derived, in its log |
-| latch | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | vtrip 0.78901, vrest_a 0.80332, vrest_b 0.82894, tcross_a 7.7481e-06, tcross_b 1.1604e-05, q_a 1.7049e-07, qb_a 1.7, q_b 1.7, qb_b 1.7282e-07, q_hold_a 1.7, q_hold_b 6.0276e-09, tq_b 1.1823e-05, correct 1, edge_rise_most 4.8438e-05, edge_fall_least 1.6998, edge_before 4.3036e-09, edge_hold_a 4.1779e-09 to 4.1815e-09, edge_take_a 1.7, edge_hold_b 1.7, edge_take_b 2.533e-08, falling_edge_hold 1, falling_edge_glitch_mv 0.193, rest_voltage_mv 39.92, crossing_ns 85.598, clock_to_q_ns 2.07, cpu_seconds 198, race_changes 16, race_late_changes 0, race_latest_phase 0.00095636, race_q_qb_skew_ns 0.17772, race_hold 1 |
-| integ | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -208.47, integ1_leak_pole_hz 1056.6, integ2_leak_pole_hz 905.54, leak_pole_hz 905.54 to 1056.6, cpu_seconds 48.953 |
-| noise | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -208.47, input_noise_pa 105.72, cpu_seconds 5.6461 |
-| copier | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | cmp0 1.1674e-08, sensed0 0.80876, cmp1 1.7, sensed1 0.59229, cmp2 1.7, sensed2 0.46094, cmp3 1.1674e-08, sensed3 0.65795, cmp4 1.7, sensed4 0.61106, cmp5 1.7, sensed5 0.61218, cmp6 1.7, sensed6 0.61219, cell1 -4.1699e-07, cell3 -4.1679e-07, copier_end1 4.1682e-07, reference_end1 -4.1697e-07, bus_left1 0.8415, bus_stored1 0.53622, copier_end3 4.1708e-07, reference_end3 -4.1697e-07, bus_left3 0.31691, bus_stored3 0.53572, supply 1.7, decisions_correct 4, store_settle_pct 0.034143, skew_shift_na 0.0033632, bus_start_away_v 0.30528, reference_na 416.97, cpu_seconds 73.512 |
-| power | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | supply_avg 4.5643e-05, power_uw 45.643, cpu_seconds 698.32 |
-| bias | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | nb_v_op 0.68158, nbc_v_op 0.90908, pb_v_op 1.3769, pbc_v_op 1.0007, iu_feed_v_op 0.69158, iu_feed_na_op 1003.3, kick_gate_mv 0.42284, ncas_v_op 1.0739, ntrim_v_op 0.37371, nb_v_ramp_1u 0.68158, nbc_v_ramp_1u 0.90908, pb_v_ramp_1u 1.3769, pbc_v_ramp_1u 1.0007, iu_feed_v_ramp_1u 0.69158, iu_feed_na_ramp_1u 1003.4, settle_us_ramp_1u 12.175, ntrim_settled 0.37322, ntrim_settle_mv_ramp_1u -0.4875, ncas_mv_from_op_ramp_1u -0.0045901, ntrim_mv_from_op_ramp_1u -0.4807, nb_v_ramp_1m 0.68158, nbc_v_ramp_1m 0.90908, pb_v_ramp_1m 1.3769, pbc_v_ramp_1m 1.0007, iu_feed_v_ramp_1m 0.69158, iu_feed_na_ramp_1m 1003.3, settle_us_ramp_1m 0, ntrim_settle_mv_ramp_1m -0.4926, ncas_mv_from_op_ramp_1m -0.0044609, ntrim_mv_from_op_ramp_1m -0.4926, ntrim_held 0.37322, ntrim_held_mv -0.4926, ntrim_release_high_mv -0.0188, ntrim_release_low_mv -1.0532, ntrim_release_mv 1.0532, ntrim_settle_mv 0.4926, iu_feed_spread_pct 0.015947, startup_disagreement_mv 0, cpu_seconds 5.9979, and 2 that signoff derived, in its log |
-| latch | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | vtrip 1.1778, vrest_a 1.1921, vrest_b 1.2145, tcross_a 7.7815e-06, tcross_b 1.1647e-05, q_a 3.6988e-05, qb_a 1.9, q_b 1.9, qb_b 3.6864e-05, q_hold_a 1.9, q_hold_b 3.7013e-05, tq_b 1.1822e-05, correct 1, edge_rise_most 0.0001507, edge_fall_least 1.8998, edge_before 3.7017e-05, edge_hold_a 3.702e-05, edge_take_a 1.9, edge_hold_b 1.9, edge_take_b 3.6982e-05, falling_edge_hold 1, falling_edge_glitch_mv 0.183, rest_voltage_mv 36.636, crossing_ns 119.03, clock_to_q_ns 0.79, cpu_seconds 189.63, race_changes 16, race_late_changes 0, race_latest_phase 3.7013e-05, race_q_qb_skew_ns 0.039548, race_hold 1 |
-| integ | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -211.83, integ1_leak_pole_hz 734.07, integ2_leak_pole_hz 623.97, leak_pole_hz 623.97 to 734.07, cpu_seconds 120.67 |
-| noise | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -211.83, input_noise_pa 100.49, cpu_seconds 13.447 |
-| copier | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | cmp0 3.7507e-05, sensed0 0.75974, cmp1 1.9, sensed1 0.49508, cmp2 1.9, sensed2 0.24739, cmp3 3.7507e-05, sensed3 0.56339, cmp4 1.9, sensed4 0.50951, cmp5 1.9, sensed5 0.50898, cmp6 1.9, sensed6 0.509, cell1 -4.2397e-07, cell3 -4.2332e-07, copier_end1 4.2373e-07, reference_end1 -4.2374e-07, bus_left1 1.5099, bus_stored1 1.2056, copier_end3 4.2373e-07, reference_end3 -4.237e-07, bus_left3 0.79719, bus_stored3 1.2056, supply 1.9, decisions_correct 4, store_settle_pct 0.0067857, skew_shift_na 0.0051573, bus_start_away_v 0.40844, reference_na 423.74, cpu_seconds 48.349 |
-| power | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | supply_avg 5.5907e-05, power_uw 55.907, cpu_seconds 305.6 |
-| dc | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | cpu_seconds 2754.1, mean_code_minus_2ua 1.1328, mean_code_minus_1p5ua 1.7266, mean_code_0ua 3.5, mean_code_plus_1p5ua 5.2656, mean_code_plus_2ua 5.8594, code_error_pct 0.28699, full_scale_error_pct 0.30825, full_scale_codes_seen 3, recovery_cycles 0, bubble_cycles 0, mid_cycle_changes 0, window_changes 414, largest_change_phase 0.0021034 |
-| dc | tt (temp=27.0 vdd=1.8) | schematic | ran, exit status 1 | cpu_seconds 2842.4, mean_code_minus_2ua 1.1172, mean_code_minus_1p5ua 1.7109, mean_code_0ua 3.4922, mean_code_plus_1p5ua 5.2812, mean_code_plus_2ua 5.875, code_error_pct 0.11161, full_scale_error_pct 0.085034, full_scale_codes_seen 3, recovery_cycles 0, bubble_cycles 1, mid_cycle_changes 1, window_changes 417, largest_change_phase 0.98879 |
-| dc_half_step | tt (temp=27.0 vdd=1.8) | schematic | ran | cpu_seconds 3400.6, mean_code_minus_2ua 1.1172, mean_code_minus_1p5ua 1.7109, mean_code_0ua 3.5, mean_code_plus_1p5ua 5.2812, mean_code_plus_2ua 5.8828, code_error_pct 0.063775, full_scale_error_pct 0.026573, full_scale_codes_seen 3, recovery_cycles 0, bubble_cycles 0, mid_cycle_changes 0, window_changes 425, largest_change_phase 0.0021486 |
+| bias | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | nb_v_op 0.73941, nbc_v_op 0.98502, pb_v_op 0.92115, pbc_v_op 0.57931, iu_feed_v_op 0.74526, iu_feed_na_op 999.8, kick_gate_mv 0.00065723, ncas_v_op 1.0796, ntrim_v_op 0.47165, nb_v_ramp_1u 0.73941, nbc_v_ramp_1u 0.98502, pb_v_ramp_1u 0.92115, pbc_v_ramp_1u 0.57931, iu_feed_v_ramp_1u 0.74526, iu_feed_na_ramp_1u 999.82, settle_us_ramp_1u 11.965, ntrim_settled 0.47119 to 0.47131, ntrim_settle_mv_ramp_1u -0.3413, ncas_mv_from_op_ramp_1u -0.0034712, ntrim_mv_from_op_ramp_1u -0.44769, nb_v_ramp_1m 0.73941, nbc_v_ramp_1m 0.98502, pb_v_ramp_1m 0.92115, pbc_v_ramp_1m 0.57931, iu_feed_v_ramp_1m 0.74526, iu_feed_na_ramp_1m 999.8, settle_us_ramp_1m 0, ntrim_settle_mv_ramp_1m -0.458, ncas_mv_from_op_ramp_1m -0.0037184, ntrim_mv_from_op_ramp_1m -0.45803, ntrim_held 0.47119, ntrim_held_mv -0.4582, ntrim_release_high_mv 0.0797, ntrim_release_low_mv -1.3014, ntrim_release_mv 1.3014, ntrim_settle_mv 0.458, iu_feed_spread_pct 0.0020004, startup_disagreement_mv 0, cpu_seconds 9.0338, and 2 that signoff derived, in its log |
+| latch | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | vtrip 0.78903, vrest_a 0.80332, vrest_b 0.82894, tcross_a 7.7481e-06, tcross_b 1.1604e-05, q_a 1.7049e-07, qb_a 1.7, q_b 1.7, qb_b 1.7282e-07, q_hold_a 1.7, q_hold_b 6.0276e-09, tq_b 1.1823e-05, correct 1, edge_rise_most 4.8438e-05, edge_fall_least 1.6998, edge_before 4.3036e-09, edge_hold_a 4.1779e-09 to 4.1815e-09, edge_take_a 1.7, edge_hold_b 1.7, edge_take_b 2.533e-08, falling_edge_hold 1, falling_edge_glitch_mv 0.193, rest_voltage_mv 39.903, crossing_ns 85.598, clock_to_q_ns 2.07, cpu_seconds 290.74, race_changes 16, race_late_changes 0, race_latest_phase 0.00095636, race_q_qb_skew_ns 0.17772, race_hold 1 |
+| integ | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -208.47, integ1_leak_pole_hz 919.76, integ2_leak_pole_hz 717.06, leak_pole_hz 717.06 to 919.76, cpu_seconds 20.34 |
+| noise | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -208.47, input_noise_pa 106.46, cpu_seconds 11.546 |
+| copier | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | cmp0 1.1674e-08, sensed0 0.80188, cmp1 1.7, sensed1 0.58629, cmp2 1.7, sensed2 0.45715, cmp3 1.1674e-08, sensed3 0.6641, cmp4 1.7, sensed4 0.60913, cmp5 1.7, sensed5 0.61171, cmp6 1.7, sensed6 0.61162, cell1 -4.1685e-07, cell3 -4.1689e-07, copier_end1 4.1667e-07, reference_end1 -4.1696e-07, bus_left1 0.82053, bus_stored1 0.5365, copier_end3 4.1721e-07, reference_end3 -4.1698e-07, bus_left3 0.31712, bus_stored3 0.53548, supply 1.7, decisions_correct 4, store_settle_pct 0.067809, skew_shift_na 0.0012792, bus_start_away_v 0.28403, reference_na 416.96, cpu_seconds 53.111 |
+| power | ss_cold (temp=0.0 vdd=1.7) | schematic | ran | supply_avg 4.5616e-05, power_uw 45.616, cpu_seconds 678.91 |
+| bias | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | nb_v_op 0.68159, nbc_v_op 0.90895, pb_v_op 1.1769, pbc_v_op 0.80086, iu_feed_v_op 0.69152, iu_feed_na_op 1002.7, kick_gate_mv 0.033547, ncas_v_op 1.0717, ntrim_v_op 0.37339, nb_v_ramp_1u 0.68159, nbc_v_ramp_1u 0.90895, pb_v_ramp_1u 1.1769, pbc_v_ramp_1u 0.80086, iu_feed_v_ramp_1u 0.69152, iu_feed_na_ramp_1u 1002.9, settle_us_ramp_1u 12.525, ntrim_settled 0.37288, ntrim_settle_mv_ramp_1u -0.506, ncas_mv_from_op_ramp_1u 0.0018934, ntrim_mv_from_op_ramp_1u -0.49907, nb_v_ramp_1m 0.68159, nbc_v_ramp_1m 0.90895, pb_v_ramp_1m 1.1769, pbc_v_ramp_1m 0.80086, iu_feed_v_ramp_1m 0.69152, iu_feed_na_ramp_1m 1002.7, settle_us_ramp_1m 0, ntrim_settle_mv_ramp_1m -0.509, ncas_mv_from_op_ramp_1m 0.0019822, ntrim_mv_from_op_ramp_1m -0.50899, ntrim_held 0.37288, ntrim_held_mv -0.509, ntrim_release_high_mv 0.1321, ntrim_release_low_mv -0.8928, ntrim_release_mv 0.8928, ntrim_settle_mv 0.509, iu_feed_spread_pct 0.014958, startup_disagreement_mv 0, cpu_seconds 14.071, and 2 that signoff derived, in its log |
+| latch | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | vtrip 0.97972, vrest_a 0.99343, vrest_b 1.0147, tcross_a 7.7687e-06, tcross_b 1.1627e-05, q_a 2.7086e-05, qb_a 1.7, q_b 1.7, qb_b 2.6956e-05, q_hold_a 1.7, q_hold_b 2.7079e-05, tq_b 1.1822e-05, correct 1, edge_rise_most 0.00011091, edge_fall_least 1.6998, edge_before 2.7081e-05, edge_hold_a 2.7083e-05, edge_take_a 1.7, edge_hold_b 1.7, edge_take_b 2.7069e-05, falling_edge_hold 1, falling_edge_glitch_mv 0.174, rest_voltage_mv 34.964, crossing_ns 106.23, clock_to_q_ns 0.92, cpu_seconds 256.71, race_changes 16, race_late_changes 0, race_latest_phase 0.00031413, race_q_qb_skew_ns 0.070149, race_hold 1 |
+| integ | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -211.68, integ1_leak_pole_hz 864.4, integ2_leak_pole_hz 809.61, leak_pole_hz 809.61 to 864.4, cpu_seconds 34.975 |
+| noise | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -211.68, input_noise_pa 99.696, cpu_seconds 24.27 |
+| copier | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | cmp0 2.8059e-05, sensed0 0.75553, cmp1 1.7, sensed1 0.49392, cmp2 1.7, sensed2 0.25364, cmp3 2.8059e-05, sensed3 0.55961, cmp4 1.7, sensed4 0.50858, cmp5 1.7, sensed5 0.50829, cmp6 1.7, sensed6 0.50819, cell1 -4.2362e-07, cell3 -4.2306e-07, copier_end1 4.2341e-07, reference_end1 -4.2342e-07, bus_left1 1.2577, bus_stored1 0.93512, copier_end3 4.2343e-07, reference_end3 -4.2339e-07, bus_left3 0.52949, bus_stored3 0.9351, supply 1.7, decisions_correct 4, store_settle_pct 0.0078095, skew_shift_na 0.0032884, bus_start_away_v 0.40561, reference_na 423.42, cpu_seconds 50.464 |
+| power | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | supply_avg 4.8693e-05, power_uw 48.693, cpu_seconds 617.47 |
+| bias | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | nb_v_op 0.73941, nbc_v_op 0.98502, pb_v_op 0.92115, pbc_v_op 0.57931, iu_feed_v_op 0.74526, iu_feed_na_op 999.8, kick_gate_mv 0.00065723, ncas_v_op 1.0796, ntrim_v_op 0.47165, nb_v_ramp_1u 0.73941, nbc_v_ramp_1u 0.98502, pb_v_ramp_1u 0.92115, pbc_v_ramp_1u 0.57931, iu_feed_v_ramp_1u 0.74526, iu_feed_na_ramp_1u 999.82, settle_us_ramp_1u 12.115, ntrim_settled 0.47119 to 0.47127, ntrim_settle_mv_ramp_1u -0.3763, ncas_mv_from_op_ramp_1u -0.0041429, ntrim_mv_from_op_ramp_1u -0.45104, nb_v_ramp_1m 0.73941, nbc_v_ramp_1m 0.98502, pb_v_ramp_1m 0.92115, pbc_v_ramp_1m 0.57931, iu_feed_v_ramp_1m 0.74526, iu_feed_na_ramp_1m 999.8, settle_us_ramp_1m 0, ntrim_settle_mv_ramp_1m -0.458, ncas_mv_from_op_ramp_1m -0.0037182, ntrim_mv_from_op_ramp_1m -0.45806, ntrim_held 0.47119, ntrim_held_mv -0.4582, ntrim_release_high_mv 0.5174, ntrim_release_low_mv -0.9569, ntrim_release_mv 0.9569, ntrim_settle_mv 0.458, iu_feed_spread_pct 0.0021004, startup_disagreement_mv 0, cpu_seconds 14.005, and 2 that signoff derived, in its log |
+| latch | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | vtrip 0.78901, vrest_a 0.80332, vrest_b 0.82894, tcross_a 7.7481e-06, tcross_b 1.1604e-05, q_a 1.7049e-07, qb_a 1.7, q_b 1.7, qb_b 1.7282e-07, q_hold_a 1.7, q_hold_b 6.0276e-09, tq_b 1.1823e-05, correct 1, edge_rise_most 4.8438e-05, edge_fall_least 1.6998, edge_before 4.3036e-09, edge_hold_a 4.1779e-09 to 4.1815e-09, edge_take_a 1.7, edge_hold_b 1.7, edge_take_b 2.533e-08, falling_edge_hold 1, falling_edge_glitch_mv 0.193, rest_voltage_mv 39.92, crossing_ns 85.598, clock_to_q_ns 2.07, cpu_seconds 331.26, race_changes 16, race_late_changes 0, race_latest_phase 0.00095636, race_q_qb_skew_ns 0.17772, race_hold 1 |
+| integ | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -208.47, integ1_leak_pole_hz 1056.6, integ2_leak_pole_hz 905.54, leak_pole_hz 905.54 to 1056.6, cpu_seconds 31.068 |
+| noise | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -208.47, input_noise_pa 105.72, cpu_seconds 22.547 |
+| copier | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | cmp0 1.1674e-08, sensed0 0.80876, cmp1 1.7, sensed1 0.59229, cmp2 1.7, sensed2 0.46094, cmp3 1.1674e-08, sensed3 0.65795, cmp4 1.7, sensed4 0.61106, cmp5 1.7, sensed5 0.61218, cmp6 1.7, sensed6 0.61219, cell1 -4.1699e-07, cell3 -4.1679e-07, copier_end1 4.1682e-07, reference_end1 -4.1697e-07, bus_left1 0.8415, bus_stored1 0.53622, copier_end3 4.1708e-07, reference_end3 -4.1697e-07, bus_left3 0.31691, bus_stored3 0.53572, supply 1.7, decisions_correct 4, store_settle_pct 0.034143, skew_shift_na 0.0033632, bus_start_away_v 0.30528, reference_na 416.97, cpu_seconds 56.504 |
+| power | ss_cold_passives_low (temp=0.0 vdd=1.7) | schematic | ran | supply_avg 4.5643e-05, power_uw 45.643, cpu_seconds 477.89 |
+| bias | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | nb_v_op 0.68158, nbc_v_op 0.90908, pb_v_op 1.3769, pbc_v_op 1.0007, iu_feed_v_op 0.69158, iu_feed_na_op 1003.3, kick_gate_mv 0.42284, ncas_v_op 1.0739, ntrim_v_op 0.37371, nb_v_ramp_1u 0.68158, nbc_v_ramp_1u 0.90908, pb_v_ramp_1u 1.3769, pbc_v_ramp_1u 1.0007, iu_feed_v_ramp_1u 0.69158, iu_feed_na_ramp_1u 1003.4, settle_us_ramp_1u 12.175, ntrim_settled 0.37322, ntrim_settle_mv_ramp_1u -0.4875, ncas_mv_from_op_ramp_1u -0.0045901, ntrim_mv_from_op_ramp_1u -0.4807, nb_v_ramp_1m 0.68158, nbc_v_ramp_1m 0.90908, pb_v_ramp_1m 1.3769, pbc_v_ramp_1m 1.0007, iu_feed_v_ramp_1m 0.69158, iu_feed_na_ramp_1m 1003.3, settle_us_ramp_1m 0, ntrim_settle_mv_ramp_1m -0.4926, ncas_mv_from_op_ramp_1m -0.0044609, ntrim_mv_from_op_ramp_1m -0.4926, ntrim_held 0.37322, ntrim_held_mv -0.4926, ntrim_release_high_mv -0.0188, ntrim_release_low_mv -1.0532, ntrim_release_mv 1.0532, ntrim_settle_mv 0.4926, iu_feed_spread_pct 0.015947, startup_disagreement_mv 0, cpu_seconds 10.864, and 2 that signoff derived, in its log |
+| latch | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | vtrip 1.1778, vrest_a 1.1921, vrest_b 1.2145, tcross_a 7.7815e-06, tcross_b 1.1647e-05, q_a 3.6988e-05, qb_a 1.9, q_b 1.9, qb_b 3.6864e-05, q_hold_a 1.9, q_hold_b 3.7013e-05, tq_b 1.1822e-05, correct 1, edge_rise_most 0.0001507, edge_fall_least 1.8998, edge_before 3.7017e-05, edge_hold_a 3.702e-05, edge_take_a 1.9, edge_hold_b 1.9, edge_take_b 3.6982e-05, falling_edge_hold 1, falling_edge_glitch_mv 0.183, rest_voltage_mv 36.636, crossing_ns 119.03, clock_to_q_ns 0.79, cpu_seconds 290.79, race_changes 16, race_late_changes 0, race_latest_phase 3.7013e-05, race_q_qb_skew_ns 0.039548, race_hold 1 |
+| integ | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -211.83, integ1_leak_pole_hz 734.07, integ2_leak_pole_hz 623.97, leak_pole_hz 623.97 to 734.07, cpu_seconds 54.099 |
+| noise | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | integ1_op_mv 0, integ2_op_mv 0, servo_na -211.83, input_noise_pa 100.49, cpu_seconds 15.013 |
+| copier | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | cmp0 3.7507e-05, sensed0 0.75974, cmp1 1.9, sensed1 0.49508, cmp2 1.9, sensed2 0.24739, cmp3 3.7507e-05, sensed3 0.56339, cmp4 1.9, sensed4 0.50951, cmp5 1.9, sensed5 0.50898, cmp6 1.9, sensed6 0.509, cell1 -4.2397e-07, cell3 -4.2332e-07, copier_end1 4.2373e-07, reference_end1 -4.2374e-07, bus_left1 1.5099, bus_stored1 1.2056, copier_end3 4.2373e-07, reference_end3 -4.237e-07, bus_left3 0.79719, bus_stored3 1.2056, supply 1.9, decisions_correct 4, store_settle_pct 0.0067857, skew_shift_na 0.0051573, bus_start_away_v 0.40844, reference_na 423.74, cpu_seconds 72.689 |
+| power | ff_hot_passives_high (temp=70.0 vdd=1.9) | schematic | ran | supply_avg 5.5907e-05, power_uw 55.907, cpu_seconds 324.37 |
+| dc | ff_hot_low_supply (temp=70.0 vdd=1.7) | schematic | ran | cpu_seconds 3148.3, mean_code_minus_2ua 1.1328, mean_code_minus_1p5ua 1.7266, mean_code_0ua 3.5, mean_code_plus_1p5ua 5.2656, mean_code_plus_2ua 5.8594, code_error_pct 0.28699, full_scale_error_pct 0.30825, full_scale_codes_seen 3, recovery_cycles 0, bubble_cycles 0, mid_cycle_changes 0, window_changes 384, largest_change_phase 0.0021034 |
+| dc | tt (temp=27.0 vdd=1.8) | schematic | ran | cpu_seconds 2754.6, mean_code_minus_2ua 1.1172, mean_code_minus_1p5ua 1.7109, mean_code_0ua 3.5, mean_code_plus_1p5ua 5.2812, mean_code_plus_2ua 5.8828, code_error_pct 0.063775, full_scale_error_pct 0.026573, full_scale_codes_seen 3, recovery_cycles 0, bubble_cycles 0, mid_cycle_changes 0, window_changes 425, largest_change_phase 0.0021486 |
+| dc_half_step | tt (temp=27.0 vdd=1.8) | schematic | ran | cpu_seconds 4092, mean_code_minus_2ua 1.1172, mean_code_minus_1p5ua 1.7109, mean_code_0ua 3.5, mean_code_plus_1p5ua 5.2812, mean_code_plus_2ua 5.875, code_error_pct 0.063775, full_scale_error_pct 0.085034, full_scale_codes_seen 3, recovery_cycles 0, bubble_cycles 0, mid_cycle_changes 0, window_changes 410, largest_change_phase 0.0021554 |

@@ -28,7 +28,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Flash outputs changed at the falling clock edge at ff_hot, so the code a register reads disagreed with the charge fed back (q5 high in 16% to 21% of cycles at +1.5 uA where the static currents need 25.4%, from the review of commit 6150514; in its charge audit of that hold on the schematic array every static cell sank 427.53 nA, the array balanced the 1500 nA input to 0.2%, nothing reached the dump or the bus, and cell 5 sank on its high side 25.5% of its current where its q, read at 0.6 of the period, was high in 21.9% of cycles; these audit figures are the review's and were not rerun) | Not a race in the circuit but the integration. At the falling edge the bench's 5 ns clock ramp crosses the flash buffer's threshold inside a solver step of about 1 ns. In a 250 us probe of the dc deck at +1.5 uA at ff_hot, the timepoint in that step held latch 5's master node at 0.52 V with both its pass gates shut and the clock buffer still high, and q5 took the new decision half a period early: 23 of 82 changes of q5 fell at 0.500 of the period. The mended latch below did the same (23 of 84). trtol of 1 left 1 of 62 with the old latch and 20 of 81 with the mended one at 1.6 to 2.7 times the CPU, Sparse in place of KLU flipped at the same edge, and gear or trap damped by xmu 0.4 flipped 59 (probes of the dc deck, schematic with the extracted array) | Every whole-modulator deck gives each 5 ns clock edge a timepoint every 0.5 ns from 1 to 4 ns of the ramp, on the same straight line. The probe then held no late change (19634 timepoints against 9722, 223 s of CPU against 186 s). A 1 ns edge also left none, but the decks keep the 5 ns edges that every bench is fed with |
 | The latch's master and slave open together for one inverter delay at each clock edge, and weak keepers (l=1) to lose that fight | Each latch made clkb and clkd from clk with two inverters of its own | The flash's clock_phases generator opens each phase only after the other's last line has fallen, read two inverters on, and the seven latches take its four lines. With no overlap the keepers are full strength and q leaves the slave loop through a minimum inverter, so q and qb move within 0.04 to 0.18 ns of each other against 0.85 ns before. The latch bench's rows hold at tt, ss_cold, ff_hot and ff 1.7 V 70 C (signoff sim, schematic) |
 | The race case did not fail on the latch it was written against | The case clocks the whole flash through its own buffer with seven latches loaded, and steps every detector input 300 ns after a rising edge from 700 to 1500 nA and back, so detectors 2 to 5 change their decision half a period before the falling edge both ways. On the old latch at ff_hot it held (race_hold 1, no late change, latest change at 0.0006 of the period, q and qb 0.85 ns apart, signoff sim of the latch bench at its 0.5 ns step bound, and a copy of its deck at the loop's 50 ns bound held too). Only ff_hot was run on the old latch | The case stays in the latch bench as the row latch_race, which the mended latch meets at the four corners. The flips it was meant to show are the integration's (the row above) |
-| A shut slave flipped inside one solver step, 21 ns before the rising edge at tt, and the cycle read as a bubble (q0 low under q1 high), with a second late change at 0.689 of the period (dc bench at tt, schematic with the extracted array, before the boost pole was resplit) | In a 76 us probe of the same deck, which repeated the record to that cycle, latch 0's master took a new decision at 0.983 of the period inside one 25 ns step (m1 from 0 to 1.79 V), and the next 21 ns step put its shut slave (ps low) in the other state, s1 from 1.8 V to 0.01 V and q0 with it. Both are solutions of the slave's static loop, and the error control, which reads charge against chgtol (10 fC by default, times trtol 7), cannot see a jump on a node of a few fF | Not fixed. chgtol 1e-15 removed that flip in the probe, but over whole records it left a latch output between levels at the read (dc bench at tt, cycle 628, and the ramp bench, cycle 219, where q3 rang between 0.71 and 0.83 V from step to step until the next edge), kept 1 late change at ss_cold and 0 at ff_hot, and raised the CPU by 45% to 55% (dc 3446 s against 2219 s, start-up 2066 to 2271 s against 1398 to 1592 s, signoff sim). It was dropped. The dc bench now bounds its step at 12.5 ns, where the master's decision and the slave's shutting fall in separate steps: no bubble and no late change at tt (make crossings, run tt/dc_half_step on the circuit of commit 1c0aaca, 3401 s of CPU), ss_cold and ff_hot (signoff sim of the dc bench of commit 8edd9f6, 3544 and 3282 s with seven runs on the cores), with the mean code within 0.29% of full scale and full scale within 0.31%. The 25 ns bound took 2219 to 2397 s a run |
+| A shut slave flipped inside one solver step, 21 ns before the rising edge at tt, and the cycle read as a bubble (q0 low under q1 high), with a second late change at 0.689 of the period (dc bench at tt, schematic with the extracted array, before the boost pole was resplit) | In a 76 us probe of the same deck, which repeated the record to that cycle, latch 0's master took a new decision at 0.983 of the period inside one 25 ns step (m1 from 0 to 1.79 V), and the next 21 ns step put its shut slave (ps low) in the other state, s1 from 1.8 V to 0.01 V and q0 with it. Both are solutions of the slave's static loop, and the error control, which reads charge against chgtol (10 fC by default, times trtol 7), cannot see a jump on a node of a few fF | Not fixed. chgtol 1e-15 removed that flip in the probe, but over whole records it left a latch output between levels at the read (dc bench at tt, cycle 628, and the ramp bench, cycle 219, where q3 rang between 0.71 and 0.83 V from step to step until the next edge), kept 1 late change at ss_cold and 0 at ff_hot, and raised the CPU by 45% to 55% (dc 3446 s against 2219 s, start-up 2066 to 2271 s against 1398 to 1592 s, signoff sim). It was dropped. The dc bench now bounds its step at 12.5 ns, where the master's decision and the slave's shutting fall in separate steps: no bubble and no late change at tt (make crossings, run tt/dc_half_step on the circuit of commit 1c0aaca, 3401 s of CPU), ss_cold and ff_hot (signoff sim of the dc bench of commit 8edd9f6, 3544 and 3282 s with seven runs on the cores), with the mean code within 0.29% of full scale and full scale within 0.31%. The 25 ns bound took 2219 to 2397 s a run. Halved again to 6.25 ns at tt, the bound left no bubble and no late change, the -2, -1.5, 0 and +1.5 uA windows identical and the +2 uA window one code in 128 lower, at the 5.875 that trap at 25 ns and gear at 25 and 50 ns also read (make crossings, runs tt/dc and tt/dc_half_step on the circuit of commit 380fe60, 2755 and 4092 s of CPU) |
 
 ## 3. Calibration logic
 
@@ -123,6 +123,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Icarus split a parameter key at a carriage return | Icarus reads the escape in a string literal as a plain r | The model writes it as 8'd13 |
 | Icarus misread a case on strings, and Verilator refused a %+ format | Simulator limits | An if chain, and the sign written by hand |
 | 24% less CPU for the dc bench, but two full-scale windows moved | A step bound of 100 ns with trap damped (xmu of 0.45) ran the dc bench at tt in 484 s against 638 s and left no latch flip, but the windows at -2 and +2 uA moved by one and two codes in 128 (signoff sim, tt) | Dropped |
+| 8% to 21% less CPU for the dc bench by gear integration, but latch flips came back | Gear at a 25 ns bound ran the dc bench in 2530 s at tt and 2556 s at ff_hot, and at 50 ns in 2375 s and 2212 s, against 2755 s and 2793 s for trap at its 12.5 ns bound (signoff sim on commit 380fe60, seven runs side by side on eight cores). At 25 ns one latch output changed between clock edges at each corner, at 0.83 and 0.62 of the period, and the ff_hot windows at -1.5 and +2 uA moved by two and one codes in 128, so full_scale_stability read 0.420% of full scale against 0.308%. At 50 ns 3 outputs at tt and 11 at ff_hot changed between edges, and ff_hot held 3 cycles that were not thermometer codes. At tt the 25 ns windows with gear equal those of trap at 25 ns (doc/crossings.md, section 3). So gear, which kept the copier latch's decisions in the cal bench (section 4), does not end the flips of section 2 | Dropped. The dc bench keeps trap at 12.5 ns |
 | Model and transistors 1.45% of full scale apart at ff_hot (agree bench, CI run of commit d2dfaa1) | The transistor codes were read half a period after the rising edge, where latches that had flipped at the falling edge (section 2) already showed their next code, and the array diode had been narrowed to answer that reading (section 4). No loss of unit current lay behind it | With the clock edges resolved, the codes read at the end of each cycle and the diode back at 4.77 um, the agree bench reads 0.22%, 0.11% and 0.11% of full scale at tt, ss_cold and ff_hot (CI run of .ci/run on commit 1876dcc, schematic with the extracted array) |
 | integ1's leak pole in the model at 245.9 to 312.3 Hz at ff_hot against 143.3 Hz in the integ bench | The model bench fits mismatch samples and the integ bench runs nominal devices. On the same devices they agree: 143.07 Hz nominal in both (4.77 um array), and the integ deck under the model's samples reads 245.9, 260.1 and 312.3 Hz, the fitted values (integ bench and the model's loop deck at ff_hot, schematic with the extracted array). Over ten seeds integ1's pole spans -252 to +312 Hz | The model bench prints both integrators' poles of each sample, and a test holds the fit to the integ bench on the same devices. The model's SNDR moves 0.13 dB over that range of integ1's pole (model, sample 3 at ff_hot) |
 
@@ -132,11 +133,11 @@ These are still open and stand in signoff/pending, except the layout couplings, 
 
 | Failure | What is known | Next step |
 |---|---|---|
-| CI over its budget of 150 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone of commit b3a5e69 took 617.6 core-minutes of ngspice CPU (638.1 for every process) and 104 minutes on eight cores, against 349 and 59 for commit cd2bbd4: dc 11269 s, cal 7422 s, start-up 6628 s, agree 4767 s, model 2348 s with the fault's reruns, ramp 1727 s, power 1354 s and latch 1027 s with the fault's reruns. The dc bench's 12.5 ns bound (section 2) and the cal bench's gear integration (section 4) made most of the rise. The slowest dc run took 67 minutes, and the agree runs, which signoff starts after the cal runs, took 25 more. Attempts before: saving only the vectors each measurement reads; KLU in the transient decks; device bypass and a looser reltol (dropped, section 5); the cal bench from the operating point with a sine clock for the logic; a 100 ns bound with trap damped (dropped, section 7); xtrtol 7 in the start-up and cal benches; the power-up boost, which ended the 400 us reset hold | Find a cheaper cure than the 12.5 ns bound for the master and slave flips of section 2, find an integration cheaper than gear that keeps the copier latch's decisions in the cal bench, and shorten the agree bench's transistor run |
+| CI over its budget of 150 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone of commit b3a5e69 took 617.6 core-minutes of ngspice CPU (638.1 for every process) and 104 minutes on eight cores, against 349 and 59 for commit cd2bbd4: dc 11269 s, cal 7422 s, start-up 6628 s, agree 4767 s, model 2348 s with the fault's reruns, ramp 1727 s, power 1354 s and latch 1027 s with the fault's reruns. The dc bench's 12.5 ns bound (section 2) and the cal bench's gear integration (section 4) made most of the rise. The slowest dc run took 67 minutes, and the agree runs, which signoff starts after the cal runs, took 25 more. Attempts before: saving only the vectors each measurement reads; KLU in the transient decks; device bypass and a looser reltol (dropped, section 5); the cal bench from the operating point with a sine clock for the logic; a 100 ns bound with trap damped (dropped, section 7); xtrtol 7 in the start-up and cal benches; the power-up boost, which ended the 400 us reset hold; gear integration of the dc bench at 25 and 50 ns (dropped, section 7); a 200 ns bound in the cal bench under gear, 206 s of CPU a run against 231 and 254 s at tt samples 1 and 2 of seed 1 with every unit current after trim within 0.01 nA (signoff sim on commit 380fe60), not taken, since it would save about 3 minutes of CI and the ff_hot samples at which trap lost decisions were not rerun | Find a cheaper cure than the 12.5 ns bound for the master and slave flips of section 2, find an integration cheaper than gear that keeps the copier latch's decisions in the cal bench, and shorten the agree bench's transistor run |
 | Trim steps at the major carries of 0.007% of Iu at tt, 0.014% at ss_cold and below zero at ff_hot | The series trim stacks carry more than 1/N of a unit, so the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 against 1, 2, 4, 8 and 16, and the trim range at tt is 3.95% against 4.65%. The trim residual still meets its row (worst 0.201% at ff_hot sample 7, signoff sim of the cal bench on commit ba353ee, extracted array, section 4), and the array's trim-step row, which takes each bit's step as one LSB, reads 0.11% to 0.17% | Size the stacks so that each bit carries its binary share, then redraw the array |
 | Couplings in the drawn array | Each cell's q track runs beside the ncas track and couples 18.2 fF to it, 132.7 fF of switching nodes against 458 fF of wiring on ncas. Toggling cell 0 every cycle at tt kicks ncas by +53 and -45 mV at its edges, which moves each other cell's charge by 0.24% of Iu times the period in the sign of the edge, and cell 0's own by +1.14% in the cycle it joins outp and -1.30% in the cycle it joins outn (ff_hot +1.22% and -1.37%). Over a pair of cycles the charge is kept within 0.01%, so this is a charge moved by every change and not a gain error. With the q to ncas capacitors moved to vss the neighbours move 0.04% and cell 0 about 0.95%, which fits the 4.4 fF from its q_bar to its own trim4 node. Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells (transient deck of the extracted array at tt and ff_hot with cell 0 toggling, outputs at 1.05 V, signoff sim). Whether this activity-dependent charge moves the mean codes has not been tested | Route q away from ncas or shield it, decouple ncas, and even out the trim wiring |
 | Store settling of 0.068% at ss_cold on the extracted array | The copier bench's store from a bus left 0.28 V away settles to 0.0099%, 0.068% and 0.0023% at tt, ss_cold and ff_hot with the park replica and the en-gated selects (signoff sim of the copier bench on commit eb95ad4, extracted array), against the 0.03% that review case 2.2 allows; before the park replica it read 0.048% from 0.41 V away. The crossing corners read 0.0068% to 0.068%, with 0.034% at ss_cold and low passives (doc/crossings.md). No row reads it, and the trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
-| Latch outputs that move between clock edges in the hold and overload runs | Both decks bound their step at 50 ns. The hold record keeps 7 late changes and one cycle that is not a thermometer code at tt, 4 late changes at ff_hot and none at ss_cold, the latest at 0.873 of the period, while every one of its 54 windows lies within 0.287% of full scale (make hold on the circuit of commit 0fcd62c, 6776 to 7388 s of CPU a run, doc/hold.md). The overload run of sample 2 at tt stopped on a latch output between levels at cycle 209. These are the flips that the dc bench's 12.5 ns bound ended there (section 2). The ramp and start-up benches, at 50 ns, read none on this circuit (signoff sim on commit 1c0aaca), and no row reads the hold or overload runs | Bound the hold and overload decks at 12.5 ns as the dc bench, at about 1.2 to 1.5 times their CPU, and rerun them |
+| Latch outputs that move between clock edges in the hold run | The hold deck bounds its step at 50 ns. The hold record keeps 7 late changes and one cycle that is not a thermometer code at tt, 4 late changes at ff_hot and none at ss_cold, the latest at 0.873 of the period, while every one of its 54 windows lies within 0.287% of full scale (make hold on the circuit of commit 0fcd62c, 6776 to 7388 s of CPU a run, doc/hold.md). These are the flips that the dc bench's 12.5 ns bound ended there (section 2). At the same 50 ns the overload run of sample 2 at tt stopped on a latch output between levels at cycle 209. The overload deck now bounds its step at 12.5 ns, and samples 1 and 2 at tt both recover in 16 cycles with no bubble and no late change (make overload on commit ba985ee, 1185 and 1218 s of CPU, doc/overload.md). The ramp and start-up benches, at 50 ns, read none on this circuit (CI of commit b3a5e69), and no row reads the hold run | Bound the hold deck at 12.5 ns as the dc and overload decks and rerun it, about 1.3 times its CPU by the overload deck's rise, some two and a half hours a run |
 
 ## 9. Loop filter
 
