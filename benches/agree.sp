@@ -1,6 +1,6 @@
 JUJAC agreement levels, whole modulator at mid-scale trim
 * ==============================================================================
-* agree.sp    Three DC levels of the whole modulator for the model
+* agree.sp    One DC level of the whole modulator for the model
 * ==============================================================================
 .include cells/jujac_core.spice
 .include cells/flash.spice
@@ -27,16 +27,17 @@ rcal       cal_src  cal    1k
 * ------------------------------------------------------------------------------
 * Photodiodes
 * ------------------------------------------------------------------------------
-* Each level is reached by an 8-cycle ramp, settled 8 cycles and held 128
-ipd_p      inp      0      pwl(0u 1u 15.625u 1u 31.25u 0.25u 296.875u 0.25u 312.5u 1u 578.125u 1u 593.75u 1.75u 859.375u 1.75u)
-ipd_n      inn      0      pwl(0u 1u 15.625u 1u 31.25u 1.75u 296.875u 1.75u 312.5u 1u 578.125u 1u 593.75u 0.25u 859.375u 0.25u)
+* One level a run, reached from 0 uA by an 8-cycle ramp, settled 8 cycles and
+* held 128. The three runs of a corner go side by side.
+ipd_p      inp      0      pwl(0u 1u 15.625u 1u 31.25u {1e-6+0.5e-6*input_ua} 296.875u {1e-6+0.5e-6*input_ua})
+ipd_n      inn      0      pwl(0u 1u 15.625u 1u 31.25u {1e-6-0.5e-6*input_ua} 296.875u {1e-6-0.5e-6*input_ua})
 cpd_p      inp      0      10p
 cpd_n      inn      0      10p
 rpd_p      inp      0      100meg
 rpd_n      inn      0      100meg
 
 * input monitor for the measurement, 1 V a uA, not connected to the circuit
-vmonitor   monitor  0      pwl(0u 0 15.625u 0 31.25u -1.5 296.875u -1.5 312.5u 0 578.125u 0 593.75u 1.5 859.375u 1.5)
+vmonitor   monitor  0      pwl(0u 0 15.625u 0 31.25u {input_ua} 296.875u {input_ua})
 
 * ------------------------------------------------------------------------------
 * Modulator at mid-scale trim
@@ -59,7 +60,7 @@ save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(monitor)
 * Bound the step at 50 ns. Unbounded, trap grows it to the print step and the
 * flash latches codes that are not thermometer codes; at 100 ns its ringing
 * still flipped latches between clock edges in 1 to 4 of 760 dc cycles at tt.
-tran 244.140625n 859.375u 0 50n
+tran 244.140625n 296.875u 0 50n
 
 * Latch outputs at their own timepoints, for the end-of-cycle read and the
 * time of every change

@@ -524,10 +524,11 @@ from the signoff sim run or probe they name.
      - make hold holds six levels for three windows each, every level
        reached by a ramp from another and 0 uA from two, and writes
        doc/hold.md.
-     - make hold (doc/hold.md, signoff sim, schematic with the extracted
-       array): every window within 0.064%, 0.271% and 0.287% of full scale
-       at tt, ss_cold and ff_hot against the 0.5% aim, with 0, 1 and 6
-       changes between edges.
+     - make hold (its first record, before the power-up boost, signoff
+       sim, schematic with the extracted array): every window within
+       0.064%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot
+       against the 0.5% aim, with 0, 1 and 6 changes between edges. The
+       record in doc/hold.md is the rerun of row 6.18.
    * - 5.7
      - The array diode had been narrowed to 4.73 um for the dc bench's high
        reading at ff_hot, which case 5.1 made.
@@ -856,3 +857,17 @@ in the README, the others from the signoff sim run or probe deck they name.
      - CI of commit b3a5e69. ci_cpu_budget, signoff/pending.
        doc/failures.md, section 8. signoff sim of the dc bench with gear
        at tt and ff_hot on commit 380fe60 (doc/failures.md, section 7).
+   * - 6.21
+     - The agree runs, one whole-modulator run of three levels a corner
+       and last among the rows, took 25 minutes of CI after the cal runs,
+       the slowest 1500 s of CPU.
+     - Medium
+     - The agree bench runs one level a run, each reached from 0 uA by
+       the 8-cycle ramp, settled 8 cycles and held 128, the three side by
+       side with the model's fit. A test holds the deck's input and the
+       model's to the same times and currents.
+     - signoff sim of the agree bench at tt, ss_cold and ff_hot together
+       on eight cores (schematic with the extracted array): 0.11%, 0.11%
+       and 0.22% of full scale, slowest ngspice run 635 s of CPU, 10.8
+       minutes a corner, 1958 to 2070 s of CPU a corner against 4767 s
+       for the three corners in the CI of commit b3a5e69.

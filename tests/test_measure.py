@@ -429,6 +429,23 @@ def test_loop_decks_clock_and_record_as_the_read_expects():
         assert re.search(rf"^wrdata {bench}_samples.txt v\((monitor|cal)\)$", text, re.M), bench
 
 
+def test_agree_deck_and_model_take_the_same_input():
+    from jujac import agree
+    text = (ROOT / "benches" / "agree.sp").read_text()
+    source = re.search(r"^vmonitor\s+monitor\s+0\s+pwl\((.*)\)$", text, re.M).group(1).split()
+    times = [float(word.rstrip("u")) * 1e-6 for word in source[0::2]]
+    assert times == pytest.approx([time for time, _ in agree.input_points(1.5)], abs=1e-12)
+    assert source[1::2] == ["0", "0", "{input_ua}", "{input_ua}"]
+    assert [current for _, current in agree.input_points(1.5)] == pytest.approx([0, 0, 1.5e-6, 1.5e-6], abs=1e-15)
+    assert f"tran 244.140625n {agree.STOP_S * 1e6:.10g}u 0 50n\n" in text
+
+
+def test_agree_level_names_are_distinct_run_folders():
+    from jujac import agree
+    names = [agree.level_name(level) for level in agree.LEVELS_UA]
+    assert names == ["minus_1p5ua", "0ua", "plus_1p5ua"]
+
+
 # ------------------------------------------------------------------------------
 # Hold
 # ------------------------------------------------------------------------------

@@ -90,7 +90,7 @@ The project's own rows are listed in the following table.
 
 Reset is released 31.5 us after the supply ramp, where it was held 400 us, since a power-up boost in the array carries ntrim while cal is high. Every trim bit's step of the extracted array lies within 0.1% to 0.2% of Iu, with zero DRC errors and an LVS match. The figure of merit, SNDR + 10 log10(bandwidth / power), is 153.4 dB at the worst SNDR (model) and the power of the same corner (transistors). All five planted faults were caught in CI: the detector follower at its first short length (latch decision), integ1's capacitors drawn at a hundredth of their area (leak pole of each integrator), integ1's outputs to d2s crossed (model SNDR), the comparator read with the wrong polarity (logic bench) and a trim wire on the wrong bit in the layout (LVS). The capacitor fault was declared against the model's SNDR until this run, where the model's refusal of a leak pole outside 0 to 1600 Hz made it an error and not a fail (doc/failures.md, section 5).
 
-The dc bench bounds its step at 12.5 ns, where the master's decision and the shut slave's flip fall in separate steps, and no late latch change or bubble is left in its windows (doc/failures.md, section 2). `make hold` holds six levels for three windows each, and every one of its 54 windows lay within 0.064%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot (doc/hold.md, make hold on the circuit of commit 0fcd62c, outside CI, schematic with the extracted array). At its own 50 ns bound that record keeps 7 late latch changes and one bubble at tt and 4 late changes at ff_hot, which no row reads (doc/failures.md, section 8).
+The dc bench bounds its step at 12.5 ns, where the master's decision and the shut slave's flip fall in separate steps, and no late latch change or bubble is left in its windows (doc/failures.md, section 2). `make hold` holds six levels for three windows each, and every one of its 54 windows lay within 0.223%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot (doc/hold.md, make hold on the circuit of commit 0fcd62c, outside CI, schematic with the extracted array). At its own 50 ns bound that record keeps 7 late latch changes and one bubble at tt and 4 late changes at ff_hot, which no row reads (doc/failures.md, section 8).
 
 The CI run took 617.6 core-minutes of ngspice CPU over 185 runs (638.1 for every process) and 104 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`, and against 349 core-minutes and 59 minutes in the CI run of commit cd2bbd4. The dc bench's 12.5 ns bound and the cal bench's gear integration made most of the rise. The slowest dc run took 4049 s of CPU and 67 minutes, just over a third of its 200 minute time-out, and every other run ended within a third of its time-out. The CPU of each bench, summed over its runs from ngspice's own count with the other runs beside it, is listed in the following table.
 
@@ -129,7 +129,7 @@ The targets are listed in the following table.
 | `make cal CORNER=ss SEED=3` | Power-up calibration of two mismatch samples drawn from seed 3 (`SEED` is a positive integer, checked before any build), outputs held at 1 V: every unit current of each sample before and after trim, in nA |
 | `make layout` | Draws the unit array in Magic, then signs it off: DRC in KLayout and Magic, netgen LVS, extraction and the extracted trim-step bench |
 | `make model CORNER=ff` | Block runs of the corner's three mismatch samples, the model's fit, its trim search and spectra: SNDR, SFDR and worst-pattern SNDR of each sample |
-| `make agree CORNER=tt` | The whole modulator and the model fitted to the same corner at -1.5, 0 and +1.5 uA, and the difference of their mean codes |
+| `make agree CORNER=tt` | The whole modulator and the model fitted to the same corner at -1.5, 0 and +1.5 uA, one transistor run a level side by side with the fit, and the difference of their mean codes |
 | `make flow` | The trim search through the kit's OpenROAD flow (sky130hd), timed at the slow and fast corners with a 5% derate |
 | `make datasheet` | `DOC_DIR`/datasheet.md (build/doc by default) from the spec/values.csv of the sign-off run in `DATASHEET_RUN` (build/signoff/jujac by default), refused unless the run holds every row of the specification. `RUN_NAME` is the phrase that names the run in the text, and `make plots` draws its pictures from the same folder into `DOC_DIR` |
 | `make crossings` | Each block's shortest bench at the crossing corners, the dc bench at ff, 1.7 V, 70 C and with its step bound halved, and the table doc/crossings.md (about three and a half hours of CPU, run with -j 3) |
