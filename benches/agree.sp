@@ -74,8 +74,7 @@ unset wr_vecnames
 linearize v(monitor)
 wrdata agree_samples.txt v(monitor)
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 .end

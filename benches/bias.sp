@@ -229,8 +229,7 @@ else
   echo "startup_disagreement_mv = failed"
 end
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 .end

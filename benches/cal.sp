@@ -255,8 +255,7 @@ else
   echo "residual_pct = failed"
 end
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 

@@ -164,8 +164,7 @@ echo "skew_shift_na = $&shift"
 echo "bus_start_away_v = $&away"
 echo "reference_na = $&reference"
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 

@@ -136,8 +136,7 @@ let cal_after_clock_fall_ns = (cal_fall - clock_fall) * 1e9
 let cal_after_done_ns       = (cal_fall - done_time) * 1e9
 print cal_after_clock_fall_ns cal_after_done_ns
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 

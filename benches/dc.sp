@@ -75,8 +75,7 @@ unset wr_vecnames
 linearize v(monitor)
 wrdata dc_samples.txt v(monitor)
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 .end

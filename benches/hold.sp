@@ -80,8 +80,7 @@ unset wr_vecnames
 linearize v(monitor)
 wrdata hold_samples.txt v(monitor)
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 .end

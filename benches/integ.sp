@@ -92,8 +92,7 @@ else
   echo "leak_pole_hz = failed"
 end
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 .end

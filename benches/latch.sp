@@ -225,8 +225,7 @@ echo "clock_to_q_ns = $&clock_q"
 * every output of the flash at its own timepoints, for jujac.latch
 wrdata race_samples.txt race_q0 race_q1 race_q2 race_q3 race_q4 race_q5 race_q6 race_qb0 race_qb1 race_qb2 race_qb3 race_qb4 race_qb5 race_qb6
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 .end

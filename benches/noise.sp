@@ -82,8 +82,7 @@ else
   echo "input_noise_pa = failed"
 end
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 .end

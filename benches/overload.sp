@@ -73,8 +73,7 @@ linearize v(monitor) v(inp) v(inn) v(xcore.a2p) v(xcore.a2n)
 wrdata overload_samples.txt v(monitor)
 wrdata overload_states.txt v(inp)-v(inn) v(xcore.a2p)-v(xcore.a2n)
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 .end

@@ -58,8 +58,7 @@ meas tran supply_avg avg supply_w from=125u to=250u
 let power_uw = supply_avg*1e6
 echo "power_uw = $&power_uw"
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 .end

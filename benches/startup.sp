@@ -94,8 +94,7 @@ unset wr_vecnames
 linearize v(cal)
 wrdata startup_samples.txt v(cal)
 
-* CPU time of the analysis
-rusage time > rusage.txt
+* CPU time of the process
 source benches/cpu_time.sp
 .endc
 .end

@@ -157,15 +157,17 @@ op
 let reference_na = -1e9*i(vcal)
 echo "reference_current_na = $&reference_na"
 
-* CPU time, read back from rusage
-rusage time > rusage.txt
-fopen usage rusage.txt
-fread line $usage length
+* CPU time of the process, as benches/cpu_time.sp reads it
+shell cat /proc/$$/stat | tr [:blank:] Q | cut -dQ -f14-15 | tr Q + | dd of=cpu_ticks.txt status=none
+shell getconf CLK_TCK | dd of=cpu_clock.txt status=none
+fopen usage cpu_ticks.txt
+fread ticks $usage length
 fclose $usage
-strstr offset "$line" "="
-let offset = $offset + 1
-strslice seconds "$line" $&offset 40
-echo cpu_seconds = $seconds
+fopen usage cpu_clock.txt
+fread clock $usage length
+fclose $usage
+let seconds = ($ticks) / $clock
+echo cpu_seconds = $&seconds
 .endc
 
 .end

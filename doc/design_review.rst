@@ -868,6 +868,21 @@ in the README, the others from the signoff sim run or probe deck they name.
        model's to the same times and currents.
      - signoff sim of the agree bench at tt, ss_cold and ff_hot together
        on eight cores (schematic with the extracted array): 0.11%, 0.11%
-       and 0.22% of full scale, slowest ngspice run 635 s of CPU, 10.8
-       minutes a corner, 1958 to 2070 s of CPU a corner against 4767 s
-       for the three corners in the CI of commit b3a5e69.
+       and 0.22% of full scale, slowest ngspice run 635 s of elapsed
+       analysis time, 10.8 minutes a corner, 1599 to 1706 s of CPU a
+       corner under /usr/bin/time, 4927 s in all against 4767 s in the
+       CI of commit b3a5e69.
+   * - 6.22
+     - The CPU that each ngspice run printed was rusage's analysis time,
+       which is elapsed time. The CI of commit 830b1d0 summed 598.1
+       core-minutes from it against 550.2 for every process, since the
+       agree bench runs more processes than cores at the end.
+     - Medium
+     - Every deck reads its process's user and system ticks from /proc
+       through benches/cpu_time.sp, so the sum that .ci/run prints is
+       CPU whatever the load.
+     - Probe outside the project: sixteen copies of one deck on eight
+       cores each counted 27 s of analysis time against 13.5 s of user
+       and system time. signoff sim of the integ, latch and model benches
+       at tt and of the trim_step bench with the new count. CI of the
+       commit that follows 830b1d0. doc/failures.md, section 5.

@@ -611,3 +611,12 @@ def test_a_last_cycle_cut_short_is_dropped(tmp_path):
     (tmp_path / "startup_samples.txt").write_text(monitor_text([0.0] * 5))
     codes, inputs, _, _ = measure.read_record(tmp_path, "startup", VDD)
     assert codes == [3] * 4 and len(inputs) == 4
+
+
+def test_decks_count_cpu_and_not_elapsed_time():
+    decks = sorted(deck for deck in (ROOT / "benches").rglob("*.sp") if deck.name != "cpu_time.sp")
+    counted = [deck for deck in decks if "cpu_seconds" in deck.read_text() or "benches/cpu_time.sp" in deck.read_text()]
+    assert len(counted) > 10
+    for deck in counted:
+        assert "rusage" not in deck.read_text(), deck.name
+        assert "/proc/$$/stat" in (ROOT / "benches" / "cpu_time.sp").read_text() + deck.read_text(), deck.name

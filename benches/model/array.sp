@@ -106,7 +106,6 @@ foreach cell 0 1 2 3 4 5 6
   alter eqb$cell gain = 0
 end
 
-rusage time > rusage.txt
 source benches/cpu_time.sp
 .endc
 .end

@@ -89,7 +89,6 @@ end
 let offset = 1e-9*($low + $high)/2
 echo "copier_offset_a = $&offset"
 
-rusage time > rusage.txt
 source benches/cpu_time.sp
 .endc
 .end

@@ -62,7 +62,6 @@ meas tran steer_off when i(voutp)=middle td=3.9u cross=1
 let delay = ((steer_on - edge_rise) + (steer_off - edge_fall))/2
 echo "delay_s = $&delay"
 
-rusage time > rusage.txt
 source benches/cpu_time.sp
 .endc
 .end

@@ -97,7 +97,6 @@ let admittance2_imag = imag(-1/(v(a2p)-v(a2n)))
 echo "admittance2_real = $&admittance2_real"
 echo "admittance2_imag = $&admittance2_imag"
 
-rusage time > rusage.txt
 source benches/cpu_time.sp
 .endc
 .end

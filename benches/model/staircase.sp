@@ -76,7 +76,6 @@ wrdata staircase.txt i(vforce1) i(vforce2)
 + @m.xflash.xdetector5.xsource.msky130_fd_pr__nfet_01v8_lvt[id] @m.xflash.xdetector5.xsink.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xflash.xdetector6.xsource.msky130_fd_pr__nfet_01v8_lvt[id] @m.xflash.xdetector6.xsink.msky130_fd_pr__pfet_01v8_lvt[id]
 
-rusage time > rusage.txt
 source benches/cpu_time.sp
 .endc
 .end
