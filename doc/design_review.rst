@@ -871,7 +871,8 @@ in the README, the others from the signoff sim run or probe deck they name.
        and 0.22% of full scale, slowest ngspice run 635 s of elapsed
        analysis time, 10.8 minutes a corner, 1599 to 1706 s of CPU a
        corner under /usr/bin/time, 4927 s in all against 4767 s in the
-       CI of commit b3a5e69.
+       CI of commit b3a5e69. CI of commit 210ebc7: the same three figures,
+       13.4 to 14.9 minutes a corner, 79 minutes in all against 104.
    * - 6.22
      - The CPU that each ngspice run printed was rusage's analysis time,
        which is elapsed time. The CI of commit 830b1d0 summed 598.1
@@ -884,5 +885,6 @@ in the README, the others from the signoff sim run or probe deck they name.
      - Probe outside the project: sixteen copies of one deck on eight
        cores each counted 27 s of analysis time against 13.5 s of user
        and system time. signoff sim of the integ, latch and model benches
-       at tt and of the trim_step bench with the new count. CI of the
-       commit that follows 830b1d0. doc/failures.md, section 5.
+       at tt and of the trim_step bench with the new count. CI of commit
+       210ebc7: 561.6 core-minutes from the runs' counts against 571.2 for
+       every process. doc/failures.md, section 5.

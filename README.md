@@ -48,7 +48,7 @@ The drawn unit array is shown below (565 by 471 um). Each row holds one half of 
 
 ## 2. Results
 
-The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit b3a5e69 with an empty HOME, which ran `signoff run` on both configurations. The modulator and the drawn array each ended SIGNOFF PASS, with every row of the specification and of the project met at every corner and sample and all planted faults caught. The items that stay open are listed in `signoff/pending`: CI's own budget, the dc bench's check at half its step bound, which has not been run, and the trim steps at the major carries.
+The table below condenses spec/table.md of the CI run of `.ci/run` on a clean clone of commit 210ebc7 with an empty HOME, which ran `signoff run` on both configurations. The modulator and the drawn array each ended SIGNOFF PASS, with every row of the specification and of the project met at every corner and sample and all planted faults caught. The items that stay open are listed in `signoff/pending`: CI's own budget, the dc bench's check at half its step bound, where one window moves by one code, and the trim steps at the major carries.
 
 Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and ff_hot (ff, 1.9 V, 70 C) and over the mismatch samples where a row has them. Transistor benches simulate the unit array extracted from its layout, with capacitance only, and every other block as its schematic with estimated wire loads. Model figures come from the real-number model fitted to block runs of the same corner and sample. The rows and their worst figures are listed in the following table.
 
@@ -66,7 +66,7 @@ Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 
 | Input-referred noise, 1 Hz to 2 kHz, estimate from .noise | at most 200 | 103.1 | pA rms | tt | schematic | met |
 | Peak SNDR after calibration, 3 samples | at least 66 | 77.44 | dB | ff_hot sample 1 | model | met |
 | SFDR after calibration, stretch | at least 78 | 78.51 | dB | ff_hot sample 1 | model | met (stretch) |
-| Model mean code against transistors | at most 0.5 | 0.22 | % FS | tt | model and transistors | met (ss_cold and ff_hot 0.11) |
+| Model mean code against transistors | at most 0.5 | 0.22 | % FS | ff_hot | model and transistors | met (tt and ss_cold 0.11) |
 | Trim search bench, failed checks | at most 0 | 0 | | Icarus | RTL | met |
 | Outputs unknown after reset | at most 0 | 0 | | Icarus | RTL | met |
 | Setup and hold slack at slow and fast corners, 5% derate | at least 0 | 474.06 and 0.197 | ns | routed logic | OpenROAD flow | met |
@@ -92,19 +92,20 @@ Reset is released 31.5 us after the supply ramp, where it was held 400 us, since
 
 The dc bench bounds its step at 12.5 ns, where the master's decision and the shut slave's flip fall in separate steps, and no late latch change or bubble is left in its windows (doc/failures.md, section 2). `make hold` holds six levels for three windows each, and every one of its 54 windows lay within 0.223%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot (doc/hold.md, make hold on the circuit of commit 0fcd62c, outside CI, schematic with the extracted array). At its own 50 ns bound that record keeps 7 late latch changes and one bubble at tt and 4 late changes at ff_hot, which no row reads (doc/failures.md, section 8).
 
-The CI run took 617.6 core-minutes of ngspice CPU over 185 runs (638.1 for every process) and 104 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`, and against 349 core-minutes and 59 minutes in the CI run of commit cd2bbd4. The dc bench's 12.5 ns bound and the cal bench's gear integration made most of the rise. The slowest dc run took 4049 s of CPU and 67 minutes, just over a third of its 200 minute time-out, and every other run ended within a third of its time-out. The CPU of each bench, summed over its runs from ngspice's own count with the other runs beside it, is listed in the following table.
+The CI run took 561.6 core-minutes of ngspice CPU over 191 runs (571.2 for every process) and 79 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`, and against 349 core-minutes and 59 minutes in the CI run of commit cd2bbd4. Each deck now counts its process's user and system time from /proc, where the count of earlier runs was rusage's analysis time, an elapsed time that grows when more runs than cores go together (doc/failures.md, section 5). The dc bench's 12.5 ns bound and the cal bench's gear integration make most of the cost. The slowest dc run took 3532 s of CPU and 64 minutes, just under a third of its 200 minute time-out. The agree bench runs one level a run beside the model's fit, and its corners took 13.4 to 14.9 minutes, the slowest just under a third of its 45 minute time-out, against 25 minutes for one run of three levels in the CI run of commit b3a5e69. Every other run ended within a third of its time-out. The CPU of each bench, summed over its runs from each ngspice process's own count, is listed in the following table.
 
 | Bench | Runs | CPU, sum | CPU, slowest run |
 |---|---|---|---|
-| dc | 3 | 11269 s | 4049 s |
-| cal | 24 | 7422 s | 368 s |
-| startup | 3 | 6628 s | 2263 s |
-| agree (ngspice runs inside it) | 18 | 4767 s | 1500 s |
-| model (ngspice runs inside it, fault reruns included) | 90 | 2348 s | 52 s |
-| ramp | 1 | 1727 s | 1727 s |
-| power | 3 | 1354 s | 478 s |
-| latch (fault reruns included) | 6 | 1027 s | 190 s |
-| integ (fault reruns included) | 30 | 377 s | 19 s |
+| dc | 3 | 9896 s | 3532 s |
+| cal | 24 | 6366 s | 345 s |
+| startup | 3 | 5736 s | 2023 s |
+| agree (ngspice runs inside it) | 24 | 5186 s | 548 s |
+| model (ngspice runs inside it, fault reruns included) | 90 | 2329 s | 72 s |
+| ramp | 1 | 1429 s | 1429 s |
+| power | 3 | 1020 s | 352 s |
+| latch (fault reruns included) | 6 | 866 s | 185 s |
+| integ (fault reruns included) | 30 | 488 s | 26 s |
+| bias, trim_step and noise | 7 | 378 s | 219 s |
 
 The datasheet, `doc/datasheet.md`, is generated from this run with its plots, the model's output spectrum at the worst corner, mean code against input from the transistors, and the unit currents before and after trim.
 

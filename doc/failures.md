@@ -135,7 +135,7 @@ These are still open and stand in signoff/pending, except the layout couplings, 
 
 | Failure | What is known | Next step |
 |---|---|---|
-| CI over its budget of 150 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone of commit b3a5e69 took 617.6 core-minutes of ngspice CPU (638.1 for every process) and 104 minutes on eight cores, against 349 and 59 for commit cd2bbd4: dc 11269 s, cal 7422 s, start-up 6628 s, agree 4767 s, model 2348 s with the fault's reruns, ramp 1727 s, power 1354 s and latch 1027 s with the fault's reruns. The dc bench's 12.5 ns bound (section 2) and the cal bench's gear integration (section 4) made most of the rise. The slowest dc run took 67 minutes, and the agree runs, which signoff starts after the cal runs, took 25 more. Attempts before: saving only the vectors each measurement reads; KLU in the transient decks; device bypass and a looser reltol (dropped, section 5); the cal bench from the operating point with a sine clock for the logic; a 100 ns bound with trap damped (dropped, section 7); xtrtol 7 in the start-up and cal benches; the power-up boost, which ended the 400 us reset hold; gear integration of the dc bench at 25 and 50 ns (dropped, section 7); a 200 ns bound in the cal bench under gear, 206 s of CPU a run against 231 and 254 s at tt samples 1 and 2 of seed 1 with every unit current after trim within 0.01 nA (signoff sim on commit 380fe60), not taken, since it would save about 3 minutes of CI and the ff_hot samples at which trap lost decisions were not rerun; the agree bench split into one transistor run a level, each reached from 0 uA by the 8-cycle ramp and run side by side with the model's fit, which cut its slowest ngspice run from 1500 s to 635 s of elapsed analysis time and a corner's wall time to 10.8 minutes with the three corners together on eight cores, at 1599 to 1706 s of CPU a corner for every process of the bench, 4927 s in all against 4767 s in the CI run of commit b3a5e69 (signoff sim of the agree bench at tt, ss_cold and ff_hot on the circuit of commit 6584a75 under /usr/bin/time, 0.11%, 0.11% and 0.22% of full scale) | Find a cheaper cure than the 12.5 ns bound for the master and slave flips of section 2, and find an integration cheaper than gear that keeps the copier latch's decisions in the cal bench |
+| CI over its budget of 150 core-minutes and 30 minutes | The CI run of .ci/run on a clean clone of commit 210ebc7 took 561.6 core-minutes of ngspice CPU (571.2 for every process) and 79 minutes on eight cores, counted from each process's user and system time: dc 9896 s, cal 6366 s, start-up 5736 s, agree 5186 s, model 2329 s with the fault's reruns, ramp 1429 s, power 1020 s and latch 866 s with the fault's reruns. The CI run of commit b3a5e69 had taken 617.6 core-minutes (638.1 for every process) and 104 minutes, and that of commit cd2bbd4 349 and 59, both from rusage's elapsed count (section 5). The dc bench's 12.5 ns bound (section 2) and the cal bench's gear integration (section 4) made most of the rise. The slowest dc run took 64 minutes, and the agree runs, which signoff starts after the cal runs, 13.4 to 14.9 minutes a corner, where one run of three levels had taken 25. Attempts before: saving only the vectors each measurement reads; KLU in the transient decks; device bypass and a looser reltol (dropped, section 5); the cal bench from the operating point with a sine clock for the logic; a 100 ns bound with trap damped (dropped, section 7); xtrtol 7 in the start-up and cal benches; the power-up boost, which ended the 400 us reset hold; gear integration of the dc bench at 25 and 50 ns (dropped, section 7); a 200 ns bound in the cal bench under gear, 206 s of CPU a run against 231 and 254 s at tt samples 1 and 2 of seed 1 with every unit current after trim within 0.01 nA (signoff sim on commit 380fe60), not taken, since it would save about 3 minutes of CI and the ff_hot samples at which trap lost decisions were not rerun; the agree bench split into one transistor run a level, each reached from 0 uA by the 8-cycle ramp and run side by side with the model's fit, which cut its slowest ngspice run from 1500 s to 635 s of elapsed analysis time and a corner's wall time to 10.8 minutes with the three corners together on eight cores, at 1599 to 1706 s of CPU a corner for every process of the bench, 4927 s in all against 4767 s in the CI run of commit b3a5e69 (signoff sim of the agree bench at tt, ss_cold and ff_hot on the circuit of commit 6584a75 under /usr/bin/time, 0.11%, 0.11% and 0.22% of full scale) | Find a cheaper cure than the 12.5 ns bound for the master and slave flips of section 2, and find an integration cheaper than gear that keeps the copier latch's decisions in the cal bench |
 | Trim steps at the major carries of 0.007% of Iu at tt, 0.014% at ss_cold and below zero at ff_hot | The series trim stacks carry more than 1/N of a unit, so the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 against 1, 2, 4, 8 and 16, and the trim range at tt is 3.95% against 4.65%. The trim residual still meets its row (worst 0.201% at ff_hot sample 7, signoff sim of the cal bench on commit ba353ee, extracted array, section 4), and the array's trim-step row, which takes each bit's step as one LSB, reads 0.11% to 0.17% | Size the stacks so that each bit carries its binary share, then redraw the array |
 | Couplings in the drawn array | Each cell's q track runs beside the ncas track and couples 18.2 fF to it, 132.7 fF of switching nodes against 458 fF of wiring on ncas. Toggling cell 0 every cycle at tt kicks ncas by +53 and -45 mV at its edges, which moves each other cell's charge by 0.24% of Iu times the period in the sign of the edge, and cell 0's own by +1.14% in the cycle it joins outp and -1.30% in the cycle it joins outn (ff_hot +1.22% and -1.37%). Over a pair of cycles the charge is kept within 0.01%, so this is a charge moved by every change and not a gain error. With the q to ncas capacitors moved to vss the neighbours move 0.04% and cell 0 about 0.95%, which fits the 4.4 fF from its q_bar to its own trim4 node. Cell 0's mid node couples 5.75 fF to the cal bus against 0.13 fF for the other cells (transient deck of the extracted array at tt and ff_hot with cell 0 toggling, outputs at 1.05 V, signoff sim). Whether this activity-dependent charge moves the mean codes has not been tested | Route q away from ncas or shield it, decouple ncas, and even out the trim wiring |
 | Store settling of 0.068% at ss_cold on the extracted array | The copier bench's store from a bus left 0.28 V away settles to 0.0099%, 0.068% and 0.0023% at tt, ss_cold and ff_hot with the park replica and the en-gated selects (signoff sim of the copier bench on commit eb95ad4, extracted array), against the 0.03% that review case 2.2 allows; before the park replica it read 0.048% from 0.41 V away. The crossing corners read 0.0068% to 0.068%, with 0.034% at ss_cold and low passives (doc/crossings.md). No row reads it, and the trim residual still meets its row | Shorten the cal bus between the array and the copier, or hold each store a cycle longer |
