@@ -96,7 +96,7 @@ Each failure met during design is kept here with its cause and its fix, newest l
 | Probe decks drew a mismatch unlike signoff's and ran on several threads, and two were ended by the kernel for memory | They ran without the project's ngspice settings, and each whole-modulator copy held 1.1 GB | Probes read the settings that signoff writes, one thread each |
 | The planted fault small_integ1_capacitor could not be applied in the CI run of commit 7852039 | Its patch still named integ1's capacitors at 52.4 um, as they were before the integrators were redrawn at 46.87 um | The patch is rewritten against the present integ1 |
 | The rewritten small_integ1_capacitor was not caught: the CI run of commit cd2bbd4 with the same patch ended SIGNOFF FAIL, faults 2 of 3, since spec:sndr gave no value in any of its nine runs, which is an error and not a fail | The model bench refuses a fitted leak pole outside the integrator rows' 0 to 1600 Hz, and with a hundredth of the capacitance integ1's pole lies at 2806 Hz at tt sample 1. Capacitors at a half, a quarter and a tenth of their area did not help: at a half the poles stayed within range and the model's SNDR rose to 80.2 to 82.5 dB, at a quarter and a tenth the model refused the poles at 1717 to 2895 Hz (model bench at tt, ss_cold and ff_hot, three samples each, signoff sim on patched copies) | The fault now declares spec:integrator_stability, which it turns from pass to fail: the integ bench reads integ1's pole at 2116, 2380 and 1794 Hz at tt, ss_cold and ff_hot (signoff sim on a patched copy). The model's figure is moved by a new circuit fault, crossed_integ1_outputs, whose feed-forward pair drains into the wrong lines: the model's SNDR falls to -12.6 dB at all nine runs while both leak poles stay within 511 to 1154 Hz (signoff sim of the model bench on a patched copy). A reference mirror drawn at a decimal slip of its width is below the kit's 0.42 um and was not tried further. Both faults were caught in the CI run of commit b3a5e69, faults 4 of 4 |
-| The split agree bench read 24.55% of full scale at tt, the model at codes 0 and 7 for -1.5 and +1.5 uA | The model's input file was written in uA where the model reads amps, and the new test compared the deck's times only | The model's input is written in amps, and the test holds its currents to the deck's levels. The rerun reads 0.11%, 0.11% and 0.22% of full scale at tt, ss_cold and ff_hot (signoff sim of the agree bench) |
+| The split agree bench read 24.55% of full scale at tt, the model at codes 0 and 7 for -1.5 and +1.5 uA | The model's input file was written in uA where the model reads amps, and the new test compared the deck's times only | The model's input is written in amps, and the test holds its currents to the deck's levels. The rerun reads 0.11%, 0.11% and 0.22% of full scale at tt, ss_cold and ff_hot (signoff sim of the agree bench, schematic with the extracted array) |
 | The agree bench's ngspice runs counted 1958 to 2070 s of CPU a corner where /usr/bin/time read 1599 to 1706 s for the whole bench, and the CI run of commit 830b1d0 summed 598.1 core-minutes from the runs' counts against 550.2 for every process | rusage's analysis time, which every deck printed as cpu_seconds, is elapsed time. Sixteen copies of one deck on eight cores each counted 27 s against 13.5 s of user and system time (probe outside the project). It equals CPU only when no more runs than cores go together, as in CI before the agree bench ran three runs and a fit a corner | Every deck reads its process's user and system ticks from /proc through benches/cpu_time.sp. The figures of earlier CI runs in these documents are the old count |
 
 ## 6. Unit array layout
