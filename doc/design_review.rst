@@ -888,3 +888,10 @@ in the README, the others from the signoff sim run or probe deck they name.
        at tt and of the trim_step bench with the new count. CI of commit
        210ebc7: 561.6 core-minutes from the runs' counts against 571.2 for
        every process. doc/failures.md, section 5.
+   * - 6.23
+     - The documents named neither the latch step's start nor which
+       input raises the code.
+     - Low
+     - The README and datasheet name the 200 nA start, the far start
+       failing, and the ideal transfer.
+     - Flash transient runs outside the project.

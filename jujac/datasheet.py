@@ -33,7 +33,10 @@ GROUPS = (
     ("Power and bias",              {"power", "bias"},                "The power rows and the bias start-up are listed in the following table."),
     ("Main function on transistors", {"dc", "startup", "ramp", "integ"}, "The rows of the whole modulator on transistors are listed in the following table."),
     ("Calibration",                 {"cal", "copier"},                "The feedback units before and after calibration are listed in the following table."),
-    ("Quantizer",                   {"latch"},                        "The threshold detector and latch rows are listed in the following table."),
+    ("Quantizer",                   {"latch"},                        "The threshold detector and latch rows are listed in the following table. "
+                                                                      "Each step starts 200 nA on the other side of the detector's trip. From the far "
+                                                                      "end of the flash range, with every detector on the other side, the detector is "
+                                                                      "slower, and the latch fired 250 ns after the step decides wrong at some corners."),
     ("Noise",                       {"noise"},                        "The noise estimate is listed in the following table."),
     ("Model",                       {"model", "agree"},               "The rows of the real-number model are listed in the following table."),
     ("Logic",                       {"logic", "flow"},                "The rows of the trim search logic are listed in the following table."),
@@ -265,8 +268,10 @@ def description():
         "JUJAC is a current-input, second-order continuous-time delta-sigma modulator on SKY130 for a wrist-worn "
         "optical heart-rate chip. It digitises a differential photocurrent of up to 2 uA at a 512 kHz clock over a "
         "2 kHz band, within 120 uW. Seven threshold detectors each switch one unit current through their latch, and "
-        "those currents sum directly as the feedback DAC. The output is a code of 0 to 7 each clock cycle. At "
-        "power-up a successive-approximation search trims each unit current against a reference cell.",
+        "those currents sum directly as the feedback DAC. The output is a code of 0 to 7 each clock cycle. The ideal "
+        "mean code is 3.5 + (Ip - In) / (2 Iu), where Ip and In are the photocurrents drawn from inp and inn and Iu is "
+        "the 420 nA unit current, so full scale is 7 codes. At power-up a successive-approximation search trims each "
+        "unit current against a reference cell.",
         "",
     ]
 
