@@ -72,7 +72,7 @@ Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 
 | Setup and hold slack at slow and fast corners, 5% derate | at least 0 | 474.06 and 0.197 | ns | routed logic | OpenROAD flow | met |
 | Route violations of the logic | at most 0 | 0 | | routed logic | OpenROAD flow | met |
 
-From the far end of the flash range, with every detector on the other side, the detector is slower, and the latch fired 250 ns after a 50 nA step decides wrong at some corners.
+From the far end of the flash range, with every detector on the other side, the detector is slower, and the latch fired 250 ns after a 50 nA step decides wrong at some corners (transient runs of the flash outside the project, schematic).
 
 The project's own rows are listed in the following table.
 
@@ -94,7 +94,7 @@ Reset is released 31.5 us after the supply ramp, where it was held 400 us, since
 
 The dc bench bounds its step at 12.5 ns, where the master's decision and the shut slave's flip fall in separate steps, and no late latch change or bubble is left in its windows (doc/failures.md, section 2). `make hold` holds six levels for three windows each, and every one of its 54 windows lay within 0.223%, 0.271% and 0.287% of full scale at tt, ss_cold and ff_hot (doc/hold.md, make hold on the circuit of commit 0fcd62c, outside CI, schematic with the extracted array). At its own 50 ns bound that record keeps 7 late latch changes and one bubble at tt and 4 late changes at ff_hot, which no row reads (doc/failures.md, section 8).
 
-The CI run took 561.6 core-minutes of ngspice CPU over 191 runs (571.2 for every process) and 79 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`, and against 349 core-minutes and 59 minutes in the CI run of commit cd2bbd4. Each deck now counts its process's user and system time from /proc, where the count of earlier runs was rusage's analysis time, an elapsed time that grows when more runs than cores go together (doc/failures.md, section 5). The dc bench's 12.5 ns bound and the cal bench's gear integration make most of the cost. The slowest dc run took 3532 s of CPU and 64 minutes, just under a third of its 200 minute time-out. The agree bench runs one level a run beside the model's fit, and its corners took 13.4 to 14.9 minutes, the slowest just under a third of its 45 minute time-out, against 25 minutes for one run of three levels in the CI run of commit b3a5e69. Every other run ended within a third of its time-out. The CPU of each bench, summed over its runs from each ngspice process's own count, is listed in the following table.
+The CI run took 561.6 core-minutes of ngspice CPU over 191 runs (571.2 for every process) and 79 minutes of wall time on eight cores, against the budget of 150 core-minutes and 30 minutes, which stands unmet in `signoff/pending`, and against 349 core-minutes and 59 minutes in the CI run of commit cd2bbd4. Each deck now counts its process's user and system time from /proc, where the count of earlier runs was rusage's analysis time, an elapsed time that grows when more runs than cores go together (doc/failures.md, section 5). The dc bench's 12.5 ns bound and the cal bench's gear integration make most of the cost. The slowest dc run took 3532 s of CPU and 64 minutes, just under a third of its 200 minute time-out. The agree bench runs one level a run beside the model's fit, and its corners took 13.4 to 14.9 minutes, the slowest just under a third of its 45 minute time-out, against 25 minutes for one run of three levels in the CI run of commit b3a5e69. Every other run ended within a third of its time-out. The CI run of commit 182bb42, with the same circuits and benches, took 940.0 core-minutes and 132 minutes, over CI's 120, its slowest dc run 103 minutes, over a third of its time-out, on a machine where `signoff sim` of the latch bench at tt took 158.6 s of CPU alone against 293.2 s in that CI beside seven other runs (schematic). The CPU of each bench in the CI run of commit 210ebc7, summed over its runs from each ngspice process's own count, is listed in the following table.
 
 | Bench | Runs | CPU, sum | CPU, slowest run |
 |---|---|---|---|

@@ -137,6 +137,6 @@ The items still open in the sign-off are listed in the following table, as writt
 
 | Key | Reason |
 |---|---|
-| ci_cpu_budget | unmet: CI stays over its budget of 150 core-minutes and 30 minutes on eight cores; the CI run of .ci/run on a clean clone of commit 210ebc7 took 561.6 core-minutes of ngspice CPU (571.2 for every process) and 79 minutes, each deck counting its process's user and system time, where the runs of commit b3a5e69 (617.6 core-minutes and 104 minutes), cd2bbd4 (349 and 59) and 7852039 (411 and 70) counted rusage's elapsed analysis time; the CI run of .ci/run on a clean clone of commit 182bb42, whose circuits and benches are those of commit 210ebc7, took 940.0 core-minutes (952.7 for every process) and 132 minutes, over CI's 120, its slowest dc run 5809 s of CPU and 103 minutes, over a third of its time-out, on a machine where signoff sim of the latch bench at tt alone took 158.6 s of CPU against 293.2 s in that CI beside seven other runs; the dc bench's 12.5 ns step bound (dc 9896 s) and the cal bench's gear integration (6366 s) make most of the cost, the slowest dc run took 3532 s of CPU and 64 minutes, just under a third of its 200 minute time-out, so 79 minutes leaves 41 minutes inside CI's 120 on eight cores and a two-core machine would not land; attempts: saving only the vectors read, KLU, the cal bench from the operating point with a sine clock for the logic, device bypass and a looser reltol (dropped), a 100 ns step bound with trap damped by xmu 0.45 (dropped because it moved two full-scale windows), xtrtol 7 in the start-up and cal benches, the power-up boost, and gear integration of the dc bench at 25 and 50 ns (dropped because latch outputs changed between clock edges again), a 200 ns bound in the cal bench under gear (15% less CPU a run at tt, not taken), and the agree bench split into one run a level beside the model's fit (slowest ngspice run 635 s of elapsed analysis time against 1500 s, 10.8 minutes a corner, 4927 s of CPU over the three corners against 4767 s, and 13.4 to 14.9 minutes a corner in the CI run of commit 210ebc7, just under a third of its 45 minute time-out); doc/failures.md sections 7 and 8 |
+| ci_cpu_budget | unmet: CI stays over its budget of 150 core-minutes and 30 minutes on eight cores; the CI run of .ci/run on a clean clone of commit 210ebc7 took 561.6 core-minutes of ngspice CPU (571.2 for every process) and 79 minutes, each deck counting its process's user and system time, where the runs of commit b3a5e69 (617.6 core-minutes and 104 minutes), cd2bbd4 (349 and 59) and 7852039 (411 and 70) counted rusage's elapsed analysis time; the CI run of .ci/run on a clean clone of commit 182bb42, whose circuits and benches are those of commit 210ebc7, took 940.0 core-minutes (952.7 for every process) and 132 minutes, over CI's 120, its slowest dc run 5809 s of CPU and 103 minutes, over a third of its time-out, on a machine where signoff sim of the latch bench at tt alone took 158.6 s of CPU against 293.2 s in that CI beside seven other runs; the dc bench's 12.5 ns step bound (dc 9896 s) and the cal bench's gear integration (6366 s) make most of the cost, the slowest dc run took 3532 s of CPU and 64 minutes, just under a third of its 200 minute time-out, so the 79 minutes of commit 210ebc7 left 41 minutes inside CI's 120 on eight cores, the 132 minutes of commit 182bb42 none, and a two-core machine would not land; attempts: saving only the vectors read, KLU, the cal bench from the operating point with a sine clock for the logic, device bypass and a looser reltol (dropped), a 100 ns step bound with trap damped by xmu 0.45 (dropped because it moved two full-scale windows), xtrtol 7 in the start-up and cal benches, the power-up boost, and gear integration of the dc bench at 25 and 50 ns (dropped because latch outputs changed between clock edges again), a 200 ns bound in the cal bench under gear (15% less CPU a run at tt, not taken), and the agree bench split into one run a level beside the model's fit (slowest ngspice run 635 s of elapsed analysis time against 1500 s, 10.8 minutes a corner, 4927 s of CPU over the three corners against 4767 s, and 13.4 to 14.9 minutes a corner in the CI run of commit 210ebc7, just under a third of its 45 minute time-out); doc/failures.md sections 7 and 8 |
 | dc_step_bound_check | unmet: halving the dc bench's 12.5 ns step bound to 6.25 ns at tt moved the +2 uA window by one code in 128 (5.8828 to 5.875, 0.111% of full scale, limit 0.05%) and left the -2, -1.5, 0 and +1.5 uA windows identical, with no bubble and no late change in either run (make crossings, runs tt/dc and tt/dc_half_step on the circuit of commit 380fe60, 2755 and 4092 s of CPU); the +2 uA window also reads 5.875 under trap at 25 ns and under gear at 25 and 50 ns, so the difference does not shrink with the step and behaves as the loop's pattern at full scale turning on one decision rather than as a bias of the integration; one code in a 128-cycle window is 0.11% of full scale, so only identical windows can meet 0.05%; doc/crossings.md section 3 |
 | trim_step_linearity | open: the trim steps at the major carries (7 to 8, 15 to 16, 23 to 24) are 0.007% of Iu at tt and 0.014% at ss_cold and go backwards at ff_hot, against a 0.15% design step, because the series trim stacks carry more than 1/N of a unit; the bit weights are 1, 1.94, 3.66, 6.65 and 13.3 (DC runs of each trim code of the array schematic at the three corners with the diode at 4.795 um, not repeated since it moved to 4.73 and back to 4.77 um; the diode sets every trim device's bias alike); the trim residual still meets its row (worst 0.201% at ff_hot sample 7, signoff sim of the cal bench on commit ba353ee, extracted array); doc/failures.md section 8 |
